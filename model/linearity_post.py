@@ -1,0 +1,139 @@
+#==============================================================================
+# linearity_post.py  static linearity of a 256-code sweep
+#==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CODES       = 256
+ZERO_V      = 0.4         # ideal OUT at code 0
+LSB_V       = 3.125e-3    # ideal OUT step
+DNL_LIMIT   = 0.5
+INL_LIMIT   = 1.0
+SWEEP_FILE  = "linearity_out.txt"
+
+
+class SweepError(Exception):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Reading
+#------------------------------------------------------------------------------
+
+def _number(text, path, line_number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{path}:{line_number}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise SweepError(f"{path}:{line_number}: '{text}' is not finite")
+    return value
+
+
+def read_sweep(path):
+    """Return the 256 output levels of a wrdata file (code, level)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no sweep file")
+
+    lines = [line.split() for line in path.read_text().splitlines()]
+    rows = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if rows and rows[0][1] == ["code", "out"]:
+        rows = rows[1:]
+
+    if len(rows) != CODES:
+        raise SweepError(f"{path}: {len(rows)} codes, expected {CODES}")
+
+    levels = np.empty(CODES)
+    for index, (number, fields) in enumerate(rows):
+        if len(fields) != 2:
+            raise SweepError(f"{path}:{number}: expected code and level, got {' '.join(fields)}")
+        code = _number(fields[0], path, number)
+        if code != index:
+            raise SweepError(f"{path}:{number}: code {fields[0]} out of order, expected {index}")
+        levels[index] = _number(fields[1], path, number)
+
+    # The deck presets every level to -1 V, so a code whose operating point
+    # failed shows up here instead of passing as a plausible voltage.
+    unsolved = np.flatnonzero(levels < 0)
+    if unsolved.size:
+        raise SweepError(f"{path}: no operating point at codes {unsolved.tolist()}")
+    return levels
+
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+def analyse(levels, zero_v=ZERO_V, lsb_v=LSB_V):
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (CODES,):
+        raise SweepError(f"expected {CODES} levels, got shape {levels.shape}")
+
+    steps = np.diff(levels)
+    span = levels[-1] - levels[0]
+
+    # Endpoint LSB. A falling or flat transfer has none, so the ideal LSB is
+    # used to keep DNL and INL honest instead of mirroring the curve.
+    endpoint_lsb = span / (CODES - 1)
+    if endpoint_lsb <= 0:
+        endpoint_lsb = lsb_v
+
+    dnl = steps / endpoint_lsb - 1.0
+    inl = (levels - levels[0]) / endpoint_lsb - np.arange(CODES)
+    dnl_max = float(np.max(np.abs(dnl)))
+    inl_max = float(np.max(np.abs(inl)))
+
+    return {
+        "nonmonotonic_steps": int(np.count_nonzero(steps <= 0)),
+        "offset_lsb":         (levels[0] - zero_v) / lsb_v,
+        "gain_error_lsb":     span / lsb_v - (CODES - 1),
+        "dnl_max_lsb":        dnl_max,
+        "inl_max_lsb":        inl_max,
+        "dnl_127_128_lsb":    float(dnl[127]),
+        "dnl_63_64_lsb":      float(dnl[63]),
+        "linear_ok":          int(dnl_max <= DNL_LIMIT and inl_max <= INL_LIMIT),
+    }
+
+
+#------------------------------------------------------------------------------
+# Command line
+#------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="static linearity of a code sweep")
+    parser.add_argument("--file", help=f"sweep file (default: $SIGNOFF_DIR/{SWEEP_FILE})")
+    parser.add_argument("--zero", type=float, default=ZERO_V, help="ideal level at code 0 (V)")
+    parser.add_argument("--lsb", type=float, default=LSB_V, help="ideal step (V)")
+    args = parser.parse_args(argv)
+
+    if args.file:
+        path = Path(args.file)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / SWEEP_FILE
+    else:
+        print("linearity_post: no --file and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    try:
+        levels = read_sweep(path)
+        figures = analyse(levels, args.zero, args.lsb)
+    except SweepError as error:
+        print(f"linearity_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"level_low_v = {levels[0]:.7g}")
+    print(f"level_high_v = {levels[-1]:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+#==============================================================================
+# settle_post.py  full-scale settling time from the step waveform
+#==============================================================================
+
+import sys
+
+import numpy as np
+
+from model.waveform import (WaveformError, decode_loads, format_number, hold_ends,
+                            read_wrdata, signoff_file, value_at)
+
+BAND = 1.6e-3
+WAVE_FILE = "settle_wave.txt"
+
+# A step counts as settled only when OUT has been inside the band for the
+# last quarter of its hold at least. Otherwise a slow drift that ends inside
+# the band at the end of the hold would pass as settled.
+SETTLED_SHARE = 0.75
+
+
+#------------------------------------------------------------------------------
+# Settling
+#------------------------------------------------------------------------------
+
+def settling_time(time, out, start, end):
+    """Time from start until OUT last enters the band around its value at end."""
+    if end <= start:
+        raise WaveformError("a hold has no length")
+    inside = (time > start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise WaveformError(f"the hold from {start:.4g} s has too few samples")
+
+    window_time = np.concatenate(([start], time[inside]))
+    window_out = np.concatenate(([np.interp(start, time, out)], out[inside]))
+    final = window_out[-1]
+    outside = np.abs(window_out - final) > BAND
+    if not np.any(outside):
+        return 0.0
+
+    last = int(np.nonzero(outside)[0][-1])
+    before, after = abs(window_out[last] - final), abs(window_out[last + 1] - final)
+    fraction = (before - BAND) / (before - after) if before != after else 1.0
+    entered = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+
+    if entered - start > SETTLED_SHARE * (end - start):
+        raise WaveformError(f"OUT does not settle within the hold from {start:.4g} s")
+    return entered - start
+
+
+def steps(columns):
+    loads = decode_loads(columns)
+    if len(loads) < 2:
+        raise WaveformError("fewer than two codes were loaded")
+    modes = {load.fast for load in loads}
+    if len(modes) != 1:
+        raise WaveformError("the mode changes during the steps")
+
+    ends = hold_ends(columns, loads)
+    found = []
+    for previous, load, end in zip(loads, loads[1:], ends[1:]):
+        if load.code == previous.code:
+            continue
+        direction = "rise" if load.code > previous.code else "fall"
+        seconds = settling_time(columns["time"], columns["out"], load.time, end)
+        level = value_at(columns, "out", end)
+        found.append((direction, seconds, level))
+
+    for direction in ("rise", "fall"):
+        if not any(step[0] == direction for step in found):
+            raise WaveformError(f"no {direction} step was found")
+    return modes.pop(), found
+
+
+#------------------------------------------------------------------------------
+# Report
+#------------------------------------------------------------------------------
+
+def report(fast, found):
+    lines = [f"fast = {fast}"]
+    worst = {}
+    for direction, seconds, level in found:
+        if direction not in worst or seconds > worst[direction][0]:
+            worst[direction] = (seconds, level)
+    for direction in ("rise", "fall"):
+        seconds, level = worst[direction]
+        lines.append(f"settle_{direction}_ns = {format_number(seconds * 1e9)}")
+        lines.append(f"{direction}_level_v = {format_number(level)}")
+    lines.append(f"settle_ns = {format_number(max(worst['rise'][0], worst['fall'][0]) * 1e9)}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        path = argv[0] if argv else signoff_file(WAVE_FILE)
+        columns = read_wrdata(path, required=["out"])
+        fast, found = steps(columns)
+        for line in report(fast, found):
+            print(line)
+    except WaveformError as error:
+        print(f"settle_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

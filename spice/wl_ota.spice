@@ -1,0 +1,96 @@
+*==============================================================================
+* wl_ota.spice  folded-cascode OTA, hybrid cascode compensation
+*==============================================================================
+
+.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC VDD VSS
+
+*------------------------------------------------------------------------------
+* Tail and input pair
+*------------------------------------------------------------------------------
+
+* M10: 6 bias units, 62 uA fast; long units so the mirror ratio holds at any Vsd
+XM10  S    VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=6
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* M1: lvt for headroom at INP = 0.6 V; 2 x 48 um a half gives gm1 near 490 uS
+* (440 uS at slow) in moderate inversion. Each half is two instances for the
+* ABBA layout. Bodies go to VDD because the body effect lifts the tail node,
+* which keeps M1 saturated at INP = 0.2 V on fast, hot silicon.
+XM1A1 XA   INP  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM1B1 XB   INN  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM1B2 XB   INN  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM1A2 XA   INP  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+*------------------------------------------------------------------------------
+* Folding sinks and NMOS cascodes
+*------------------------------------------------------------------------------
+
+* M6: 7 bias units, 71 uA, above the tail so a fully steered pair leaves each
+* branch about 9 uA; 2 um long to cut its flicker noise, the largest at OUT
+XM6A  XA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2 m=7
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6B  XB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2 m=7
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* M2: 40 uA a branch; short, so gm2 near 0.74 mS keeps the Ca node low-impedance
+XM2A  V1   VBNC XA   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B  G    VBNC XB   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+*------------------------------------------------------------------------------
+* Low-voltage cascode mirror
+*------------------------------------------------------------------------------
+
+* M3: lvt; wide for a low Vdsat, because the diode-side cascode gets only
+* Vsg(M7) - Vsd(M7) on fast, hot silicon. gm3 near 0.53 mS, close to gm2
+XM3A  V1   VBPC YA   VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM3B  G    VBPC YB   VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* M7: lvt so the diode node G clears the M2 cascode at slow_cold; long for ro
+XM7A  YA   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=1
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM7B  YB   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=1
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+*------------------------------------------------------------------------------
+* Class-A output stage
+*------------------------------------------------------------------------------
+
+* M4: 250 uA set by M5; W/L for a Vdsat near 0.14 V, under 0.25 V at slow
+XM4   OUT  V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=48 l=0.5
++ ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* M5: 25 bias units, 260 uA fast, enough to slew 4 pF up with the divider on
+XM5   OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=25
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+*------------------------------------------------------------------------------
+* Hybrid cascode compensation
+*------------------------------------------------------------------------------
+
+* Ca: signal-side folding node to OUT, 0.69 pF. Ca + Cs puts the real pole
+* f gm1 / (Ca + Cs) at 1.4e8 rad/s at slow, with the caps high there.
+XCA   XA   OUT  sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+* Cs: mirror-side cascode node to OUT, equal to Ca
+XCS   YA   OUT  sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
+
+*------------------------------------------------------------------------------
+* Wire estimates
+*------------------------------------------------------------------------------
+
+CWS   S    VSS  5f
+CWXA  XA   VSS  4f
+CWXB  XB   VSS  4f
+CWYA  YA   VSS  3f
+CWYB  YB   VSS  3f
+CWG   G    VSS  3f
+CWV1  V1   VSS  4f
+
+.ends wl_ota
