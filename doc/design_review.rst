@@ -106,7 +106,9 @@ The findings, their severity and their fixes are listed in the table below.
 3 Status
 ========
 
-The status of each test or run is given in the table below.
+The status of each test or run is given in the table below. "Sign-off run"
+is ``signoff run signoff/wicker_ladder.toml`` of this tree and "review run" is
+``make review``. Every figure comes from the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -115,18 +117,41 @@ The status of each test or run is given in the table below.
    * - No.
      - Status
    * - R1
-     - Pending.
+     - Covered. The pole-solver tests pass (86 to 90 ns for the review case).
+       ``hybrid_design.py --simulate`` reads CB = 160 fF and gm1 = 495 uS
+       (441 uS at slow) and predicts a slow pole of 1.66e8 rad/s and 38 ns
+       of linear settling at slow. The review run's ``buffer_step`` gives
+       47.6 ns (slewing included) at slow, and the sign-off run's
+       ``settle_fast`` gives 39.0 ns at tt and 50.5 ns at slow. The script is
+       compared with a step of wl_buffer, not with an AC run.
    * - R2
-     - Pending.
+     - Covered. Review run ``feedback_ac``: worst gain error 1.28% and phase
+       1.10 degrees (tt), 1.16% and 0.67 degrees (slow), 1.19% and 1.46
+       degrees (fast), up to 30 MHz. Sign-off run: phase margin at least
+       77.8 degrees and fast settling 50.5 ns at slow.
    * - R3
-     - Pending.
+     - Covered. Sign-off run ``linearity`` without mismatch, DNL at the 127
+       to 128 and 63 to 64 carries: -0.047 and -0.045 LSB at slow_cold,
+       -0.022 and -0.038 LSB at fast. Sign-off run ``linearity_mc``: 64 of 64
+       samples pass at slow_cold.
    * - R4
-     - Pending.
+     - Covered at the CI corners. Review run ``headroom_op``: at least
+       60.7 mV (slow) and 73.4 mV (slow_cold) between Vds and Vdsat. At ff
+       and 85 C, outside the locked corners, M3B keeps 39 mV, which is
+       listed as open.
    * - R5
-     - Pending.
+     - Covered. Review run ``headroom_op``: M4 and M5 keep at least 240 mV
+       (slow) and 288 mV (slow_cold) at OUT 0.4 and 1.2 V. Sign-off run
+       ``open_loop``: 75.3 dB at slow and 78.9 dB at slow_cold, worst of
+       both modes and of the levels 0.4 to 1.2 V.
    * - R6
-     - Pending.
+     - Covered. The logs of ``open_loop``, ``loop_gain``, ``linearity`` and
+       ``linearity_mc`` print the mode and the output level beside each
+       figure.
    * - R7
-     - Pending.
+     - Partly covered. Review run ``ladder_step`` at slow: the ladder
+       settles to 0.8 mV in 23.8 ns with a time constant of 3.7 ns, loaded by
+       wl_buffer. The model's ladder term is open until the model exists.
    * - R8
-     - Pending.
+     - Covered. The faults check of the sign-off run took 33 s for its one
+       fault, which is aimed at ``linearity`` (about 20 to 40 s a corner).
