@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from model.waveform import (WaveformError, decode_loads, format_number, hold_ends,
-                            read_wrdata, signoff_file, value_at)
+                            run_post, value_at)
 
 BAND = 1.6e-3
 WAVE_FILE = "settle_wave.txt"
@@ -90,17 +90,8 @@ def report(fast, found):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = argv[0] if argv else signoff_file(WAVE_FILE)
-        columns = read_wrdata(path, required=["out"])
-        fast, found = steps(columns)
-        for line in report(fast, found):
-            print(line)
-    except WaveformError as error:
-        print(f"settle_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("settle_post", WAVE_FILE, lambda columns: report(*steps(columns)),
+                    sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,7 @@
 import sys
 
 from model.waveform import (GUARD, WaveformError, decode_loads, format_number, hold_ends,
-                            read_wrdata, rising_crossings, signoff_file, supply_level,
-                            value_at)
+                            rising_crossings, run_post, supply_level, value_at)
 
 LSB = 0.4 / 128
 ZERO_LEVEL = 0.4
@@ -120,18 +119,13 @@ def report(results, reset):
     return lines
 
 
+def figures(columns):
+    loads, _, lines, results = check(columns)
+    return report(results, check_reset(columns, loads, lines))
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        path = argv[0] if argv else signoff_file(WAVE_FILE)
-        columns = read_wrdata(path, required=["out"])
-        loads, _, lines, results = check(columns)
-        for line in report(results, check_reset(columns, loads, lines)):
-            print(line)
-    except WaveformError as error:
-        print(f"top_post: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post("top_post", WAVE_FILE, figures, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -153,3 +154,16 @@ def format_number(value):
     if math.isnan(value):
         raise WaveformError("a figure is not a number")
     return f"{value:.6g}"
+
+
+def run_post(tool, wave_file, lines_of, argv):
+    """Print the figures that lines_of makes from the run's waveform; 1 on any fault."""
+    try:
+        path = argv[0] if argv else signoff_file(wave_file)
+        for line in lines_of(read_wrdata(path, required=["out"])):
+            print(line)
+    except WaveformError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0
+

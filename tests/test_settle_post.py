@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from model import settle_post
-from model.waveform import WaveformError
+from model.waveform import WaveformError, read_wrdata
 from tests import wave_cases
 
 LOW, HIGH = 0.4, 0.4 + 255 * 0.4 / 128
@@ -43,7 +43,7 @@ def step_wave(tau_rise, tau_fall, delay=0.0, fast=1, end=1800e-9, codes=(0, 255,
 
 def run(tmp_path, time, out, columns, **options):
     path = wave_cases.write(tmp_path / "settle_wave.txt", time, out, columns, **options)
-    fast, found = settle_post.steps(settle_post.read_wrdata(str(path), required=["out"]))
+    fast, found = settle_post.steps(read_wrdata(str(path), required=["out"]))
     return dict(line.split(" = ") for line in settle_post.report(fast, found))
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model import top_post
-from model.waveform import WaveformError
+from model.waveform import WaveformError, read_wrdata
 from tests import wave_cases
 
 LSB = 0.4 / 128
@@ -50,7 +50,7 @@ def dac_wave(errors=None, end=None, stuck=None, reset_level=None, transfer=TRANS
 
 def figures(tmp_path, wave):
     path = wave_cases.write(tmp_path / "top_wave.txt", *wave)
-    columns = top_post.read_wrdata(str(path), required=["out"])
+    columns = read_wrdata(str(path), required=["out"])
     loads, _, lines, results = top_post.check(columns)
     report = top_post.report(results, top_post.check_reset(columns, loads, lines))
     return dict(line.split(" = ") for line in report)
@@ -129,7 +129,7 @@ def test_no_load_fails(tmp_path):
     path = wave_cases.write(tmp_path / "top_wave.txt", time, np.full_like(time, 0.4),
                             wave_cases.logic(time, []))
     with pytest.raises(WaveformError, match="no code"):
-        top_post.check(top_post.read_wrdata(str(path)))
+        top_post.check(read_wrdata(str(path)))
 
 
 def test_garbled_file_fails():
