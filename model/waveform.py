@@ -166,4 +166,3 @@ def run_post(tool, wave_file, lines_of, argv):
         print(f"{tool}: {error}", file=sys.stderr)
         return 1
     return 0
-

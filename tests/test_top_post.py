@@ -50,9 +50,7 @@ def dac_wave(errors=None, end=None, stuck=None, reset_level=None, transfer=TRANS
 
 def figures(tmp_path, wave):
     path = wave_cases.write(tmp_path / "top_wave.txt", *wave)
-    columns = read_wrdata(str(path), required=["out"])
-    loads, _, lines, results = top_post.check(columns)
-    report = top_post.report(results, top_post.check_reset(columns, loads, lines))
+    report = top_post.figures(read_wrdata(str(path), required=["out"]))
     return dict(line.split(" = ") for line in report)
 
 
