@@ -7,7 +7,8 @@ Design failures
 ===============
 
 Each failure below was met while the first transistor-level design was brought
-up at tt and tried at the other corners with ``signoff sim``. Each note gives
+up at tt and tried at the other corners with ``signoff sim`` on the schematic
+netlists. Each note gives
 what failed, its cause and the fix that is in the design now.
 
 1 Buffer
@@ -94,7 +95,15 @@ the buffer input while OUT slews. The fit now runs from 10% to 1% of the step.
 Six significant digits dropped the last digit of the levels, which a test
 caught. Seven are printed.
 
-2.4 Every code needs gmin stepping
+2.4 Mismatch deck broke on the included title line
+---------------------------------------------------
+
+``linearity_mc`` includes the ``linearity`` deck so that the sweep is written
+once. The included deck's plain title line was read as a netlist line
+("unknown parameter"). The title line of ``linearity`` now starts with ``*``,
+which the deck run alone also accepts.
+
+2.5 Every code needs gmin stepping
 ----------------------------------
 
 The buffer's operating point needs gmin stepping at every code of the sweep,
@@ -138,3 +147,28 @@ the largest internal step. Steps of 0.25 to 1 ns brought it to about 5 s.
 Each hold ran up to the next load edge and took in the start of the next step,
 so ``settle_post`` reported a step that never settled. A hold now ends 1 ns
 before the next load edge.
+
+3.6 Power level measure failed at the end of the run
+----------------------------------------------------
+
+A level measure in ``power`` reached the last time point of the transient and
+failed there. Its window now ends inside the run, and the tt run is clean.
+
+4 Benches and tools
+===================
+
+4.1 Parameters and plots in the control language
+------------------------------------------------
+
+``$&vdd`` fails because a ``.param`` value is not a vector, and ``let
+const.x`` is refused, so the buffer benches track their worst cases in shell
+variables. A vector of another plot is read as ``{$vplot}.tv``.
+
+4.2 Two runs in one output folder
+---------------------------------
+
+``signoff sim`` refuses a second run in a busy ``--out`` folder, and a run in
+a subfolder of another run's folder was deleted when that run emptied its
+folder. Several benches are now run in one command with ``-j 2``, each worker
+in its own folder.
+
