@@ -3,14 +3,15 @@
 #==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/wicker_ladder.toml
 LIB_TT  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup netlist test tt review clean
+.PHONY: all setup netlist layout test tt review clean
 .DELETE_ON_ERROR:
 
-all: netlist
+all: netlist layout
 
 #------------------------------------------------------------------------------
 # Python packages
@@ -37,15 +38,26 @@ build/wl_code_reg.spice: build/wl_code_reg.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py build/wl_code_reg.json $@
 
 #------------------------------------------------------------------------------
+# Buffer core layout
+#------------------------------------------------------------------------------
+
+layout: build/layout/wl_ota.gds
+
+build/layout/wl_ota.gds: layout/wl_ota.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/wl_ota.py $@
+
+#------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
 
-tt: netlist
+tt: netlist layout
 	$(SIGNOFF) sim $(CONFIG) top --corner tt
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/wl_ota.toml
 
 # Review runs: blocks alone, at the corners their findings name
 review: netlist

@@ -81,16 +81,4 @@ XCA   XA   OUT  sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 * Cs: mirror-side cascode node to OUT, equal to Ca
 XCS   YA   OUT  sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4
 
-*------------------------------------------------------------------------------
-* Wire estimates
-*------------------------------------------------------------------------------
-
-CWS   S    VSS  5f
-CWXA  XA   VSS  4f
-CWXB  XB   VSS  4f
-CWYA  YA   VSS  3f
-CWYB  YB   VSS  3f
-CWG   G    VSS  3f
-CWV1  V1   VSS  4f
-
 .ends wl_ota
