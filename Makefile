@@ -47,6 +47,10 @@ build/layout/wl_ota.gds: layout/wl_ota.py
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/wl_ota.py $@
 
+# The committed picture of the drawn core
+doc/wl_ota_layout.png: build/layout/wl_ota.gds layout/plot_wl_ota.py
+	$(KLAYOUT_PYTHON) layout/plot_wl_ota.py $< $@
+
 #------------------------------------------------------------------------------
 # Runs
 #------------------------------------------------------------------------------
