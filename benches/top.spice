@@ -13,29 +13,31 @@ top: wl_dac from a VDD ramp and reset, codes through the register in both modes
 *------------------------------------------------------------------------------
 * Code schedule
 *------------------------------------------------------------------------------
-* Ten codes in fast mode, then six in low-power mode, the first of which
-* also loads FAST low. Holds are 2.5 and 2 times the settling limits.
+* Ten codes in fast mode, then six in low-power mode. Holds are 2.5 and 2
+* times the settling limits. Both mode changes come with a full-scale step:
+* the first load takes the reset state (code 0, low-power mode) to code 255
+* with FAST high, and the first low-power load goes back to code 0.
 * The first load comes 1.1 us after reset is released, so the reset state
-* (code 0, low-power mode) can be sampled once the buffer has started.
+* can be sampled once the buffer has powered up.
 
 .param first = 1300n
 .param fhold = 250n
 .param lhold = 800n
 .param lfirst = {first + 10 * fhold}
 
-.param fcode0 = 0
-.param fcode1 = 255
+.param fcode0 = 255
+.param fcode1 = 0
 .param fcode2 = 127
 .param fcode3 = 128
 .param fcode4 = 1
 .param fcode5 = 64
 .param fcode6 = 170
 .param fcode7 = 85
-.param fcode8 = 191
-.param fcode9 = 254
+.param fcode8 = 254
+.param fcode9 = 255
 
-.param lcode0 = 255
-.param lcode1 = 0
+.param lcode0 = 0
+.param lcode1 = 255
 .param lcode2 = 128
 .param lcode3 = 127
 .param lcode4 = 85
@@ -110,7 +112,8 @@ Cload OUT 0 4p
 * Run
 *------------------------------------------------------------------------------
 * top_post decodes each load from the logic waveforms and judges OUT at the
-* end of its hold. The run ends one low-power hold after the last load.
+* end of its hold, and times power-up from VDD. The run ends one low-power
+* hold after the last load.
 
 .control
 set num_threads=1

@@ -6,10 +6,14 @@ import sys
 
 import numpy as np
 
-from model.waveform import (WaveformError, decode_loads, format_number, hold_ends,
+from model.waveform import (GUARD, WaveformError, decode_loads, format_number, hold_ends,
                             run_post, value_at)
 
 BAND = 1.6e-3
+LSB = 0.4 / 128
+ZERO_LEVEL = 0.4
+STEP_TOLERANCE = 0.05
+LEVEL_LSB = 16
 WAVE_FILE = "settle_wave.txt"
 
 # A step counts as settled only when OUT has been inside the band for the
@@ -22,7 +26,11 @@ SETTLED_SHARE = 0.75
 # Settling
 #------------------------------------------------------------------------------
 
-def settling_time(time, out, start, end):
+def ideal(code):
+    return ZERO_LEVEL + code * LSB
+
+
+def entry_time(time, out, start, end):
     """Time from start until OUT last enters the band around its value at end."""
     if end <= start:
         raise WaveformError("a hold has no length")
@@ -41,10 +49,36 @@ def settling_time(time, out, start, end):
     before, after = abs(window_out[last] - final), abs(window_out[last + 1] - final)
     fraction = (before - BAND) / (before - after) if before != after else 1.0
     entered = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
-
-    if entered - start > SETTLED_SHARE * (end - start):
-        raise WaveformError(f"OUT does not settle within the hold from {start:.4g} s")
     return entered - start
+
+
+def settling_time(time, out, start, end):
+    seconds = entry_time(time, out, start, end)
+    if seconds > SETTLED_SHARE * (end - start):
+        raise WaveformError(f"OUT does not settle within the hold from {start:.4g} s")
+    return seconds
+
+
+def step_time(columns, previous, load, end):
+    """Settling time and final level of one code step.
+
+    A stuck buffer or a ladder that never switches stays inside the band and
+    would settle at once, so the step is refused unless OUT moves by the code
+    step and ends near the ideal level of its code.
+    """
+    expected = (load.code - previous.code) * LSB
+    if expected == 0:
+        raise WaveformError(f"the load at {load.time:.4g} s does not change the code")
+    seconds = settling_time(columns["time"], columns["out"], load.time, end)
+    final = value_at(columns, "out", end)
+    moved = final - value_at(columns, "out", load.time - GUARD)
+    if abs(moved - expected) > STEP_TOLERANCE * abs(expected):
+        raise WaveformError(f"OUT moves {moved:.4g} V on the step from code {previous.code} "
+                            f"to {load.code} at {load.time:.4g} s, against {expected:.4g} V")
+    if abs(final - ideal(load.code)) > LEVEL_LSB * LSB:
+        raise WaveformError(f"OUT ends at {final:.4g} V after the load of code {load.code} "
+                            f"at {load.time:.4g} s, against {ideal(load.code):.4g} V")
+    return seconds, final
 
 
 def steps(columns):
@@ -61,8 +95,7 @@ def steps(columns):
         if load.code == previous.code:
             continue
         direction = "rise" if load.code > previous.code else "fall"
-        seconds = settling_time(columns["time"], columns["out"], load.time, end)
-        level = value_at(columns, "out", end)
+        seconds, level = step_time(columns, previous, load, end)
         found.append((direction, seconds, level))
 
     for direction in ("rise", "fall"):

@@ -4,20 +4,16 @@
 
 import sys
 
-from model.waveform import (GUARD, WaveformError, decode_loads, format_number, hold_ends,
+from model.settle_post import LSB, SETTLED_SHARE, entry_time, ideal, step_time
+from model.waveform import (GUARD, Load, WaveformError, decode_loads, format_number, hold_ends,
                             rising_crossings, run_post, supply_level, value_at)
 
-LSB = 0.4 / 128
-ZERO_LEVEL = 0.4
 ENDPOINT_LSB = 16
 LINE_LSB = 1
 MIN_HOLD = {1: 100e-9, 0: 400e-9}
 MODE_NAME = {1: "fast", 0: "low_power"}
+POWERED = 0.9
 WAVE_FILE = "top_wave.txt"
-
-
-def ideal(code):
-    return ZERO_LEVEL + code * LSB
 
 
 #------------------------------------------------------------------------------
@@ -86,11 +82,59 @@ def check_reset(columns, loads, lines):
     return value, abs(value - line[0]) > LINE_LSB * LSB
 
 
+def power_up(columns, loads):
+    """Time from VDD at 90% of its final value until OUT stays at its reset level.
+
+    The reset level is OUT just before the first load. A power-up that ends
+    in the last quarter of that window leaves the reset state unjudged, so it
+    is returned as unsettled.
+    """
+    time, vdd = columns["time"], columns["vdd"]
+    threshold = POWERED * vdd[-1]
+    if vdd[0] >= threshold:
+        raise WaveformError("VDD does not ramp up from below 90% of its final value")
+    powered = rising_crossings(time, vdd, threshold)
+    end = loads[0].time - GUARD
+    if not powered or powered[0] >= end:
+        raise WaveformError("VDD does not reach 90% of its final value before the first load")
+    seconds = entry_time(time, columns["out"], powered[0], end)
+    return seconds, seconds > SETTLED_SHARE * (end - powered[0])
+
+
+def mode_changes(columns, loads, results, reset_wrong):
+    """Settling of each load that changes the mode and the code together.
+
+    A step that settle_post refuses is counted wrong unless a level that it
+    starts or ends at is already counted, so a fault is counted once.
+    """
+    ends = hold_ends(columns, loads)
+    wrong_before = [reset_wrong] + [wrong for *_, wrong in results]
+    previous_loads = [Load(loads[0].time, 0, 0)] + loads
+    found = []
+    for index, (load, end) in enumerate(zip(loads, ends)):
+        previous = previous_loads[index]
+        if load.fast == previous.fast or load.code == previous.code:
+            continue
+        direction = "rise" if load.code > previous.code else "fall"
+        try:
+            seconds, _ = step_time(columns, previous, load, end)
+            found.append((direction, seconds, False))
+        except WaveformError as error:
+            counted = wrong_before[index] or results[index][3]
+            found.append((direction, None, not counted))
+            print(f"top_post: mode change refused, {error}", file=sys.stderr)
+
+    for direction in ("rise", "fall"):
+        if not any(step[0] == direction for step in found):
+            raise WaveformError(f"no load changes the mode on a {direction} step")
+    return found
+
+
 #------------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------------
 
-def report(results, reset):
+def report(results, reset, powerup, changes):
     lines = []
     worst = None
     for load, value, error, wrong in results:
@@ -112,16 +156,32 @@ def report(results, reset):
         lines.append(f"worst_error_lsb = {format_number(abs(error))}")
         lines.append(f"worst_fast = {load.fast}")
         lines.append(f"worst_level_v = {format_number(value)}")
-    value, wrong = reset
+
+    value, reset_wrong = reset
+    seconds, unsettled = powerup
+    reset_wrong = reset_wrong or unsettled
     lines.append(f"reset_out_v = {format_number(value)}")
-    lines.append(f"reset_wrong = {int(wrong)}")
-    lines.append(f"codes_wrong = {sum(1 for *_, wrong in results if wrong)}")
+    lines.append(f"powerup_ns = {format_number(seconds * 1e9)}")
+    lines.append(f"reset_wrong = {int(reset_wrong)}")
+
+    for direction in ("rise", "fall"):
+        times = [seconds for name, seconds, _ in changes if name == direction and seconds is not None]
+        if times:
+            lines.append(f"mode_change_{direction}_ns = {format_number(max(times) * 1e9)}")
+    refused = sum(1 for *_, wrong in changes if wrong)
+    lines.append(f"mode_changes_wrong = {refused}")
+
+    wrong = sum(1 for *_, wrong in results if wrong) + int(reset_wrong) + refused
+    lines.append(f"codes_wrong = {wrong}")
     return lines
 
 
 def figures(columns):
     loads, _, lines, results = check(columns)
-    return report(results, check_reset(columns, loads, lines))
+    reset = check_reset(columns, loads, lines)
+    powerup = power_up(columns, loads)
+    changes = mode_changes(columns, loads, results, reset[1] or powerup[1])
+    return report(results, reset, powerup, changes)
 
 
 def main(argv=None):

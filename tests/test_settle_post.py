@@ -25,19 +25,19 @@ def expected_ns(tau, delay=0.0):
     return (delay + tau * math.log((HIGH - LOW) / 1.6e-3)) * 1e9
 
 
-def step_wave(tau_rise, tau_fall, delay=0.0, fast=1, end=1800e-9, codes=(0, 255, 0)):
-    """Single-pole steps that start delay after each loading CLK edge."""
+def step_wave(tau_rise, tau_fall, delay=0.0, fast=1, end=1800e-9, codes=(0, 255, 0),
+              level=lambda code: LOW + code * 0.4 / 128, start=LOW):
+    """Single-pole steps to level(code) that start delay after each loading CLK edge."""
     time = wave_cases.grid(end)
     loads = list(zip(EDGES, codes, [fast] * 3))
-    out = np.full_like(time, LOW)
-    level = LOW
+    out = np.full_like(time, start)
+    previous = start
     for edge, code, _ in loads:
-        target = LOW + code * 0.4 / 128
-        tau = tau_rise if target > level else tau_fall
-        start = edge + delay
-        after = time >= start
-        out[after] = target + (level - target) * np.exp(-(time[after] - start) / tau)
-        level = target
+        target = level(code)
+        tau = tau_rise if target > previous else tau_fall
+        after = time >= edge + delay
+        out[after] = target + (previous - target) * np.exp(-(time[after] - edge - delay) / tau)
+        previous = target
     return time, out, wave_cases.logic(time, loads)
 
 
@@ -76,6 +76,50 @@ def test_time_runs_from_the_clock_edge(tmp_path):
 def test_low_power_mode_is_reported(tmp_path):
     time, out, columns = step_wave(20e-9, 20e-9, fast=0)
     assert run(tmp_path, time, out, columns)["fast"] == "0"
+
+
+@pytest.mark.parametrize("gain", [0.96, 1.04])
+def test_step_within_five_percent_passes(tmp_path, gain):
+    figures = run(tmp_path, *step_wave(10e-9, 10e-9, level=lambda code: LOW + gain * code * 0.4 / 128))
+    assert float(figures["rise_level_v"]) == pytest.approx(LOW + gain * (HIGH - LOW), abs=1e-4)
+
+
+def test_offset_within_sixteen_lsb_passes(tmp_path):
+    offset = 15 * 0.4 / 128
+    figures = run(tmp_path, *step_wave(10e-9, 10e-9, start=LOW + offset,
+                                       level=lambda code: LOW + offset + code * 0.4 / 128))
+    assert float(figures["fall_level_v"]) == pytest.approx(LOW + offset, abs=1e-4)
+
+
+#------------------------------------------------------------------------------
+# Steps that OUT does not make
+#------------------------------------------------------------------------------
+
+# OUT flat at 0.4 V, flat at VDD, and moving half the code step
+@pytest.mark.parametrize("name", ["settle_flat_low", "settle_flat_rail", "settle_half_step"])
+def test_case_without_the_code_step_fails(name):
+    columns = read_wrdata(os.path.join(CASES, f"{name}.txt"), required=["out"])
+    with pytest.raises(WaveformError, match="OUT moves"):
+        settle_post.steps(columns)
+    assert settle_post.main([os.path.join(CASES, f"{name}.txt")]) == 1
+
+
+@pytest.mark.parametrize("gain", [0.94, 1.06, 0.5])
+def test_step_off_by_more_than_five_percent_fails(tmp_path, gain):
+    with pytest.raises(WaveformError, match="OUT moves"):
+        run(tmp_path, *step_wave(10e-9, 10e-9, level=lambda code: LOW + gain * code * 0.4 / 128))
+
+
+def test_step_of_the_wrong_sign_fails(tmp_path):
+    with pytest.raises(WaveformError, match="OUT moves"):
+        run(tmp_path, *step_wave(10e-9, 10e-9, start=HIGH, level=lambda code: HIGH - code * 0.4 / 128))
+
+
+def test_offset_beyond_sixteen_lsb_fails(tmp_path):
+    offset = 17 * 0.4 / 128
+    with pytest.raises(WaveformError, match="ends at"):
+        run(tmp_path, *step_wave(10e-9, 10e-9, start=LOW + offset,
+                                 level=lambda code: LOW + offset + code * 0.4 / 128))
 
 
 #------------------------------------------------------------------------------
