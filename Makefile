@@ -6,9 +6,20 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/wicker_ladder.toml
+REVIEW  := review/crossings.toml
 LIB_TT  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all setup netlist layout test tt review clean
+REVIEW_OUT ?= build/review
+CROSS_OUT  ?= build/crossings
+
+CROSS_CORNERS := tt slow slow_cold fast \
+                 ss_1v62_m20c ff_1v62_85c ff_1v98_85c ss_1v98_m20c \
+                 ss_1v62_85c_rc_low ff_1v98_m20c_rc_high \
+                 sf_1v62_m20c sf_1v62_85c fs_1v62_m20c fs_1v62_85c
+CROSS_BENCHES := ladder_step linearity headroom_op open_loop feedback_ac \
+                 loop_gain settle_fast settle_low_power register_step
+
+.PHONY: all setup netlist layout test tt review crossings clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -63,14 +74,30 @@ test: netlist layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/wl_ota.toml
 
-# Review runs: blocks alone, at the corners their findings name
-review: netlist
-	$(SIGNOFF) sim $(CONFIG) feedback_ac --corner tt,slow,fast --out build/review/feedback_ac
-	$(SIGNOFF) sim $(CONFIG) headroom_op --corner slow,slow_cold --out build/review/headroom_op
-	$(SIGNOFF) sim $(CONFIG) ladder_step --corner slow --out build/review/ladder_step
-	$(SIGNOFF) sim $(CONFIG) ota_op buffer_step --corner tt,slow --out build/review/buffer
-	$(SIGNOFF) sim $(CONFIG) register_step --corner tt --out build/review/register_step
-	$(MAKE) design/hybrid_design.txt
+# Review runs: blocks alone, at the corners their findings name. Every run
+# goes ahead when one misses a row, and the target fails at the end.
+review: netlist layout
+	status=0; \
+	$(SIGNOFF) sim $(REVIEW) feedback_ac --corner tt,slow,fast -j 2 --out $(REVIEW_OUT)/feedback_ac || status=1; \
+	$(SIGNOFF) sim $(REVIEW) headroom_op --schematic --corner slow,slow_cold -j 2 --out $(REVIEW_OUT)/headroom_op || status=1; \
+	$(SIGNOFF) sim $(REVIEW) ladder_step --corner slow --out $(REVIEW_OUT)/ladder_step || status=1; \
+	$(SIGNOFF) sim $(REVIEW) ota_op --schematic --corner tt,slow -j 2 --out $(REVIEW_OUT)/ota_op || status=1; \
+	$(SIGNOFF) sim $(REVIEW) buffer_step --corner tt,slow -j 2 --out $(REVIEW_OUT)/buffer_step || status=1; \
+	$(SIGNOFF) sim $(REVIEW) register_step --corner tt --out $(REVIEW_OUT)/register_step || status=1; \
+	$(MAKE) design/hybrid_design.txt || status=1; \
+	exit $$status
+
+# Corner crossings on the schematic, two corners at a time and top last. A
+# run that misses a row still leaves its tables, and the page generator
+# fails when a bench printed nothing.
+crossings: netlist
+	mkdir -p $(CROSS_OUT)
+	printf '%s\n' $(CROSS_CORNERS) | xargs -P 2 -I{} sh -c \
+	  '$(SIGNOFF) sim $(REVIEW) $(CROSS_BENCHES) --schematic --corner {} -j 1 --out $(CROSS_OUT)/blocks-{} > $(CROSS_OUT)/blocks-{}.log 2>&1 || true'
+	printf '%s\n' $(CROSS_CORNERS) | xargs -P 2 -I{} sh -c \
+	  '$(SIGNOFF) sim $(REVIEW) top --schematic --corner {} -j 1 --out $(CROSS_OUT)/top-{} > $(CROSS_OUT)/top-{}.log 2>&1 || true'
+	$(PYTHON) review/crossings_table.py $(CROSS_OUT) --corners "$(CROSS_CORNERS)" \
+	  --benches "$(CROSS_BENCHES) top" -o doc/crossings.rst
 
 # The committed sizing table, remade from the current wl_ota
 design/hybrid_design.txt: design/hybrid_design.py benches/ota_op.spice \

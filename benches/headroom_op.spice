@@ -27,6 +27,8 @@ CL    OUT  0    4p
 *------------------------------------------------------------------------------
 * Margins in mV, worst printed separately for the output stage
 *------------------------------------------------------------------------------
+* Devices are read by instance name, which an extracted core renumbers, so
+* this bench runs with --schematic.
 
 .control
 set num_threads=1
@@ -65,6 +67,15 @@ foreach mode 1 0
     if $mode = 1
       let margin = (@m.xdut.xbias.xmm1.{$nfet}[vds] - @m.xdut.xbias.xmm1.{$nfet}[vdsat])*1e3
       echo "margin xbias.xmm1: $&margin mV"
+      if margin < $worst
+        set worst = "$&margin"
+      end
+    end
+
+    * and the second VBPC diode is off in fast mode
+    if $mode = 0
+      let margin = (@m.xdut.xbias.xmpl.{$plvt}[vds] - @m.xdut.xbias.xmpl.{$plvt}[vdsat])*1e3
+      echo "margin xbias.xmpl: $&margin mV"
       if margin < $worst
         set worst = "$&margin"
       end

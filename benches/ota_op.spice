@@ -27,6 +27,8 @@ CL    OUT  0    4p
 *------------------------------------------------------------------------------
 * Operating point, gm, CB and branch currents
 *------------------------------------------------------------------------------
+* Devices are read by instance name, which an extracted core renumbers, so
+* this bench runs with --schematic.
 
 .control
 set num_threads=1

@@ -216,7 +216,7 @@ def built_compensation(path=None):
 def simulate_operating_point(corner):
     root = Path(__file__).resolve().parents[1]
     out = root / "build" / "design" / corner
-    done = subprocess.run(["signoff", "sim", "signoff/wicker_ladder.toml", "ota_op", "--corner", corner,
+    done = subprocess.run(["signoff", "sim", "review/crossings.toml", "ota_op", "--corner", corner,
                            "--schematic", "--out", str(out)], cwd=root, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"signoff sim ota_op failed at {corner}:\n{done.stdout}{done.stderr}")
