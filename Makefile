@@ -11,6 +11,7 @@ LIB_TT  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 
 REVIEW_OUT ?= build/review
 CROSS_OUT  ?= build/crossings
+CROSS_JOBS ?= 2
 
 CROSS_CORNERS := tt slow slow_cold fast \
                  ss_1v62_m20c ff_1v62_85c ff_1v98_85c ss_1v98_m20c \
@@ -87,14 +88,14 @@ review: netlist layout
 	$(MAKE) design/hybrid_design.txt || status=1; \
 	exit $$status
 
-# Corner crossings on the schematic, two corners at a time and top last. A
-# run that misses a row still leaves its tables, and the page generator
+# Corner crossings on the schematic, CROSS_JOBS corners at a time and top
+# last. A run that misses a row still leaves its tables, and the page generator
 # fails when a bench printed nothing.
 crossings: netlist
 	mkdir -p $(CROSS_OUT)
-	printf '%s\n' $(CROSS_CORNERS) | xargs -P 2 -I{} sh -c \
+	printf '%s\n' $(CROSS_CORNERS) | xargs -P $(CROSS_JOBS) -I{} sh -c \
 	  '$(SIGNOFF) sim $(REVIEW) $(CROSS_BENCHES) --schematic --corner {} -j 1 --out $(CROSS_OUT)/blocks-{} > $(CROSS_OUT)/blocks-{}.log 2>&1 || true'
-	printf '%s\n' $(CROSS_CORNERS) | xargs -P 2 -I{} sh -c \
+	printf '%s\n' $(CROSS_CORNERS) | xargs -P $(CROSS_JOBS) -I{} sh -c \
 	  '$(SIGNOFF) sim $(REVIEW) top --schematic --corner {} -j 1 --out $(CROSS_OUT)/top-{} > $(CROSS_OUT)/top-{}.log 2>&1 || true'
 	$(PYTHON) review/crossings_table.py $(CROSS_OUT) --corners "$(CROSS_CORNERS)" \
 	  --benches "$(CROSS_BENCHES) top" -o doc/crossings.rst

@@ -325,9 +325,9 @@ def build():
              sides="tttt" + "b" * 8 + "tttt")
     dummies = [mos(x, INPUT_Y, 12.0, 0.35, ["VDD", "VDD"], "p", top="VDD")
                for x in (m1.x - 0.3 - 2 * SD - 0.35, m1.right + 0.3)]
-    m3a = mos(40.5, INPUT_Y, 12.0, 0.35, ["YA", "V1", "YA", "V1", "YA"], "p", top="VBPC")
-    m3b = mos(46.5, INPUT_Y, 12.0, 0.35, ["YB", "G", "YB", "G", "YB"], "p", top="VBPC")
-    m7 = mos(52.5, INPUT_Y, 12.0, 1.0, ["YB", "VDD", "YA", "VDD", "YB"], "p", bottom="G")
+    m3a = mos(40.5, INPUT_Y, 12.0, 0.35, ["YA", "V1"] * 4 + ["YA"], "p", top="VBPC")
+    m3b = mos(50.4, INPUT_Y, 12.0, 0.35, ["YB", "G"] * 4 + ["YB"], "p", top="VBPC")
+    m7 = mos(60.3, INPUT_Y, 12.0, 2.0, ["YB", "VDD", "YA", "VDD", "YB"], "p", bottom="G")
     tap(LEFT - 0.5, m7.right + 0.5, VDD_Y[1], "n")
     box("nwell", LEFT - 1.0, INPUT_Y - 1.0, m7.right + 1.0, VDD_Y[1] + 1.0)
 

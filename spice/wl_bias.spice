@@ -60,12 +60,26 @@ XMNC  VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1
 * PMOS cascode level, VBPC
 *------------------------------------------------------------------------------
 
-* Weak lvt diode: its width trades the M7 margin at slow against the margin
-* of the diode-side cascode M3B on fast, hot silicon
-XMPP  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.8 l=1
-+ ad=1.102 as=1.102 pd=8.18 ps=8.18
-XMNP  VBPC VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The Vsd of M7B and M3B add up to the Vsg of M7, so VBPC only shares that
+* sum between them. Weak lvt diode: 5.6 um at 20 uA balances the two margins
+* on fs silicon at 85 C, the tightest crossing.
+XMPP  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+
+* Second diode, low-power mode only. At a quarter of the current one diode
+* cut the Vsd of M7 by only 60% of the fall in its Vdsat, which put M3B into
+* triode on fs silicon at 85 C. 3.45 um more centres VBPC there. The switch sits
+* at VDD because VBPC is only about 0.9 V in low-power mode at slow_cold, under
+* the pfet_01v8 threshold.
+XSPL  SPL  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPL  VBPC VBPC SPL  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.45 l=1
++ ad=1.0005 as=1.0005 pd=7.48 ps=7.48
+
+* Twice a unit, 20 uA fast: M3's gates kick VBPC while OUT slews, and at one
+* unit VBPC recovered in about 20 ns, a 2 mV tail on the extracted core
+XMNP  VBPC VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=24 l=2
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 *------------------------------------------------------------------------------
 * Cascode level decoupling
@@ -77,6 +91,22 @@ XCDN  VBNC VSS  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCDP  VBPC VDD  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 *------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+
+* After a fast VDD ramp the PMOS gates start near VDD, and the 2.5 uA units
+* of the reset state take about 0.5 us to bring up VBP, VBN and then VBPC.
+* While VBN is low, the weak XSUL holds KICK high and XSUP pulls VBP down,
+* so every mirror starts at once. Once VBN is up, XSUD holds KICK within
+* 25 mV of VSS and XSUP is off.
+XSUL  KICK VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUD  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=1
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+XSUP  VBP  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*------------------------------------------------------------------------------
 * Wire estimates
 *------------------------------------------------------------------------------
 
@@ -86,5 +116,7 @@ CWVBPC VBPC  VSS  4f
 CWVBNC VBNC  VSS  4f
 CWGF   GF    VSS  2f
 CWFQB  FASTB VSS  2f
+CWSPL  SPL   VSS  2f
+CWKICK KICK  VSS  2f
 
 .ends wl_bias

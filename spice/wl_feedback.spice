@@ -37,7 +37,7 @@ XRG8  G7   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.47
 *------------------------------------------------------------------------------
 
 * Cf: balances the pair input and poly capacitance at FB, set from feedback_ac
-XCF   OUT  FB   sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35
+XCF   OUT  FB   sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
 *------------------------------------------------------------------------------
 * Wire estimates

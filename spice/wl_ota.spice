@@ -46,17 +46,19 @@ XM2B  G    VBNC XB   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.3
 * Low-voltage cascode mirror
 *------------------------------------------------------------------------------
 
-* M3: lvt; wide for a low Vdsat, because the diode-side cascode gets only
-* Vsg(M7) - Vsd(M7) on fast, hot silicon. gm3 near 0.53 mS, close to gm2
-XM3A  V1   VBPC YA   VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
-+ ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM3B  G    VBPC YB   VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
-+ ad=13.92 as=13.92 pd=96.58 ps=96.58
+* M3: lvt and very wide for a low Vdsat. The Vsd of M3B and M7B add up to
+* Vsg(M7), and at fs, 1.62 V and 85 C that sum leaves under 100 mV above the
+* two Vdsat at 48 um, so M3B left saturation there.
+XM3A  V1   VBPC YA   VDD  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
+XM3B  G    VBPC YB   VDD  sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
 
-* M7: lvt so the diode node G clears the M2 cascode at slow_cold; long for ro
-XM7A  YA   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+* M7: lvt so the diode node G clears the M2 cascode at slow_cold. 2 um long
+* raises Vsg(M7), which widens the M3B and M7B window, and adds ro
+XM7A  YA   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM7B  YB   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=1
+XM7B  YB   G    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 *------------------------------------------------------------------------------
