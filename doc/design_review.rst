@@ -12,9 +12,12 @@ Design review
 The plan of wicker-ladder was reviewed before any design work, by reading and
 hand arithmetic only, against the specification and the hybrid cascode paper.
 Each finding below came with a failing case worked through the plan. The plan
-was then fixed, and no limit of the specification was eased. The table in
-section 2 keeps every finding with the test or run that must show it fixed,
-and section 3 gives the status of that test or run in the current design.
+was then fixed, and no limit of the specification was eased. The first whole
+circuit was then read again against the same documents, with its figures
+checked by simulation at the four locked corners and seven more, which gave
+findings R9 to R17. The table in section 2 keeps every finding with the test
+or run that must show it fixed, and section 3 gives the status of that test
+or run in the current design.
 
 2 Findings
 ==========
@@ -102,13 +105,82 @@ The findings, their severity and their fixes are listed in the table below.
      - medium
      - Every fault is aimed at a short bench.
      - The time of the faults check in the CI log.
+   * - R9
+     - Noise and loop gain are driven through a 10 kohm stand-in, while the
+       ladder's output resistance is one unit (17.4 kohm at tt, 19.8 kohm
+       with res high) and noisy. With the ladder in place the worst noise
+       reads 277 to 281 uV against 266 uV.
+     - medium
+     - ``noise`` and ``loop_gain`` are driven by wl_ladder itself, noise at
+       codes 0, 128 and 255, loop gain at codes 0 and 255.
+     - Benches ``noise`` and ``loop_gain`` at every corner.
+   * - R10
+     - The settling measurement returns 0 ns for an output that never leaves
+       the band, so a buffer stuck at a rail passes both settling rows.
+     - medium
+     - A step is refused unless the OUT excursion is within 5% of the code
+       step and the final level lies within 16 LSB of the ideal one.
+     - Flat-output and half-step cases in ``tests/cases``, which must fail.
+   * - R11
+     - ``codes_wrong`` counts only loaded codes, so a register that resets to
+       code 255 meets both function rows.
+     - medium
+     - ``codes_wrong`` includes the reset state.
+     - A known-answer case whose reset level is code 255 gives
+       ``codes_wrong`` = 1.
+   * - R12
+     - The design script's refinement reruns an unchanged wl_ota, so its
+       second pass converges by construction, and its table differs from
+       the built OTA.
+     - medium
+     - Each pass writes and simulates a trial netlist, with the measured gm3,
+       the folding and cascode node capacitances and the corner's capacitor
+       values in the pole solve.
+     - Open. It comes with the error and noise model.
+   * - R13
+     - A full-scale step loaded together with a mode change is never judged,
+       while VBP recovers with a time constant of 20 to 50 ns.
+     - medium
+     - ``top`` loads 0 to 255 with FAST 0 to 1 and 255 to 0 with FAST 1 to 0,
+       judges both by ``codes_wrong`` and prints their settling times.
+     - Bench ``top`` at every corner.
+   * - R14
+     - ``ota_op`` and ``headroom_op`` probe devices by name, which fails on the
+       extracted core.
+     - medium
+     - Both run on the schematic as review benches, outside the sign-off
+       configuration.
+     - ``make review`` on the tree with the drawn core.
+   * - R15
+     - The phase margin is read at the first unity crossing only.
+     - low
+     - ``loop_gain`` also prints the gain margin and the number of unity
+       crossings up to 2 GHz.
+     - The ``loop_gain`` log at every corner.
+   * - R16
+     - M3B leaves saturation at fs, 1.62 V and 85 C in low-power mode, and
+       keeps 39 mV at ff, 1.62 V and 85 C.
+     - low
+     - VBPC is set so that M3B keeps 50 mV at every crossing.
+     - ``headroom_op`` at the crossings, a row of the crossings configuration.
+   * - R17
+     - After the VDD ramp OUT rises to 1.45 to 1.94 V and first settles to
+       code 0 after 0.53 to 0.87 us.
+     - low
+     - The cause is found, the power-up time is printed by ``top``, and it is
+       shortened where that costs no row.
+     - The power-up figure of ``top`` at every corner.
 
 3 Status
 ========
 
 The status of each test or run is given in the table below. "Sign-off run"
-is ``signoff run signoff/wicker_ladder.toml`` of this tree and "review run" is
-``make review``. Every figure comes from the schematic netlists.
+is ``signoff run signoff/wicker_ladder.toml`` of this tree, in which wl_ota
+is simulated as extracted from its layout and every other block from its
+netlist. "Review run" is ``make review``, whose ``ota_op`` and
+``headroom_op`` run on the schematic and whose other benches run with the
+extracted core. "Crossings run" is ``make crossings``, on the schematic
+netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -118,40 +190,83 @@ is ``signoff run signoff/wicker_ladder.toml`` of this tree and "review run" is
      - Status
    * - R1
      - Covered. The pole-solver tests pass (86 to 90 ns for the review case).
-       ``hybrid_design.py --simulate`` reads CB = 160 fF and gm1 = 495 uS
-       (441 uS at slow) and predicts a slow pole of 1.66e8 rad/s and 38 ns
+       ``hybrid_design.py --simulate`` reads CB = 179.5 fF and gm1 = 497 uS
+       (442 uS at slow) and predicts a slow pole of 1.67e8 rad/s and 37.4 ns
        of linear settling at slow. The review run's ``buffer_step`` gives
-       47.6 ns (slewing included) at slow, and the sign-off run's
-       ``settle_fast`` gives 39.0 ns at tt and 50.5 ns at slow. The script is
+       44.6 ns (slewing included) at slow, and the sign-off run's
+       ``settle_fast`` gives 39.2 ns at tt and 47.2 ns at slow. The script is
        compared with a step of wl_buffer, not with an AC run.
    * - R2
-     - Covered. Review run ``feedback_ac``: worst gain error 1.28% and phase
-       1.10 degrees (tt), 1.16% and 0.67 degrees (slow), 1.19% and 1.46
-       degrees (fast), up to 30 MHz. Sign-off run: phase margin at least
-       77.8 degrees and fast settling 50.5 ns at slow.
+     - Covered at the locked corners. Review run ``feedback_ac`` with the
+       extracted core, worst up to 30 MHz: 1.04% and 0.90 degrees (tt),
+       1.19% and 0.89 degrees (slow), 1.17% and 1.44 degrees (fast), after
+       Cf was resized for the drawn core. With the extracted core the 2% rule
+       misses at four crossings (2.11 to 2.80%), which are listed with their
+       figures in ``signoff/pending``, and the phase stays within 3 degrees.
+       The crossings run, on the schematic, misses at slow and slow_cold too,
+       because Cf is sized for the drawn core.
+       Sign-off run: phase margin at least 69.9 degrees, fast settling at
+       most 47.4 ns.
    * - R3
      - Covered. Sign-off run ``linearity`` without mismatch, DNL at the 127
        to 128 and 63 to 64 carries: -0.047 and -0.045 LSB at slow_cold,
        -0.022 and -0.038 LSB at fast. Sign-off run ``linearity_mc``: 64 of 64
        samples pass at slow_cold.
    * - R4
-     - Covered at the CI corners. Review run ``headroom_op``: at least
-       60.7 mV (slow) and 73.4 mV (slow_cold) between Vds and Vdsat. At ff
-       and 85 C, outside the locked corners, M3B keeps 39 mV, which is
-       listed as open.
+     - Covered. Review run ``headroom_op``: at least 64.6 mV (slow) and
+       73.4 mV (slow_cold) between Vds and Vdsat. The crossings run holds
+       every device to 50 mV at all fourteen corners (see R16).
    * - R5
-     - Covered. Review run ``headroom_op``: M4 and M5 keep at least 240 mV
-       (slow) and 288 mV (slow_cold) at OUT 0.4 and 1.2 V. Sign-off run
-       ``open_loop``: 75.3 dB at slow and 78.9 dB at slow_cold, worst of
+     - Covered. Review run ``headroom_op``: M4 and M5 keep at least 241 mV
+       (slow) and 289 mV (slow_cold) at OUT 0.4 and 1.2 V. Sign-off run
+       ``open_loop``: 77.6 dB at slow and 81.2 dB at slow_cold, worst of
        both modes and of the levels 0.4 to 1.2 V.
    * - R6
      - Covered. The logs of ``open_loop``, ``loop_gain``, ``linearity`` and
        ``linearity_mc`` print the mode and the output level beside each
        figure.
    * - R7
-     - Partly covered. Review run ``ladder_step`` at slow: the ladder
-       settles to 0.8 mV in 23.8 ns with a time constant of 3.7 ns, loaded by
-       wl_buffer. The model's ladder term is open until the model exists.
+     - Partly covered. Review run ``ladder_step`` at slow: the ladder's time
+       constant is 3.7 ns, and LADDER settles to 0.8 mV in 36.5 ns, loaded by
+       wl_buffer with the extracted core. The model's ladder term is open
+       until the model exists.
    * - R8
-     - Covered. The faults check of the sign-off run took 33 s for its one
-       fault, which is aimed at ``linearity`` (about 20 to 40 s a corner).
+     - Covered. The faults check of the sign-off run took 74 s for its one
+       fault, which is aimed at ``linearity``, and that of
+       ``signoff/wl_ota.toml`` 10 s for the layout fault, which is aimed at
+       LVS.
+   * - R9
+     - Covered. ``noise`` and ``loop_gain`` are driven by wl_ladder. Sign-off
+       run: worst noise 280 uV at slow (low-power mode, code 255), phase
+       margin at least 69.9 degrees (fast mode) and 76.1 degrees (low-power
+       mode).
+   * - R10
+     - Covered. ``tests/test_settle_post.py`` refuses the flat-output cases
+       (at code 0 and at the rail) and the half-step case in
+       ``tests/cases``.
+   * - R11
+     - Covered. ``tests/test_top_post.py`` gives ``codes_wrong`` = 1 for the
+       case whose reset level is code 255.
+   * - R12
+     - Open, with the error and noise model (``signoff/pending``).
+   * - R13
+     - Covered. Sign-off run ``top``: 0 codes wrong at every corner. The step
+       0 to 255 with FAST 0 to 1 settles in 92 to 126 ns and the step 255 to
+       0 with FAST 1 to 0 in 159 to 220 ns. No row holds these two figures.
+   * - R14
+     - Covered. ``ota_op`` and ``headroom_op`` run from
+       ``review/crossings.toml`` with ``--schematic``, and the review run
+       passes on the tree with the drawn core.
+   * - R15
+     - Covered. Sign-off run ``loop_gain``: one unity crossing up to 2 GHz in
+       every case, and a gain margin of at least 19.7 dB (fast).
+   * - R16
+     - Covered. M3 was widened to 96 um, M7 lengthened to 2 um and VBPC
+       resized, so the crossings run keeps every device at least 51.1 mV
+       from saturation at all fourteen corners. The headroom row of the
+       crossings configuration holds it.
+   * - R17
+     - Covered. The cause was a chain of bias nodes, not the VBPC capacitor
+       alone (``doc/failures.rst``), and wl_bias has a start-up. Sign-off run
+       ``top``: power-up in 232 to 361 ns, against 500 to 760 ns without the
+       start-up.

@@ -6,10 +6,9 @@
 Design failures
 ===============
 
-Each failure below was met while the first transistor-level design was brought
-up at tt and tried at the other corners with ``signoff sim`` on the schematic
-netlists. Each note gives
-what failed, its cause and the fix that is in the design now.
+Each failure below was met while the design was brought up at tt, tried at
+the locked corners and the crossings with ``signoff sim``, and drawn. Each
+note gives what failed, its cause and the fix that is in the design now.
 
 1 Buffer
 ========
@@ -71,6 +70,45 @@ holds INP with a DC servo, and Cf was resized to 85 fF.
 
 The closed-loop real pole was 1.26e8 rad/s at slow, short of 1.4e8 rad/s.
 M1 now has 2 x 48 um a half, and Ca = Cs = 0.69 pF.
+
+1.9 Diode-side cascode in triode on fs silicon at 85 C
+-------------------------------------------------------
+
+At fs, 1.62 V and 85 C, M3B was 15 mV into triode in low-power mode, and at
+ff and 85 C it kept 39 mV. The Vsd of M3B and M7B add up to Vsg(M7), so VBPC
+can only share that sum between them, and at 48 um and 24/1 the sum left
+64 mV above the two Vdsat. A resistor in series with the VBPC diode reached
+24 mV but left M7B at 38 mV with passives low. M3 is now 96 um wide, M7 is
+24/2, and the VBPC diode was resized, which leaves at least 56 mV to each
+device at every crossing.
+
+1.10 VBPC did not follow the mode change
+----------------------------------------
+
+At a quarter of the current a single VBPC diode cut the Vsd of M7 by only 60%
+of the fall in its Vdsat, which put M3B into triode in low-power mode. A
+second lvt diode, switched in from the VDD side in low-power mode only, now
+centres VBPC in both modes.
+
+1.11 Slow power-up
+------------------
+
+After the 100 ns VDD ramp, OUT rose to 1.6 V, undershot to 0.16 V at
+slow_cold and took 0.57 to 0.76 us to settle at code 0. The decoupling
+capacitor on VBPC was suspected, but removing it saved only 7 to 80 ns. The
+cause is a chain of bias nodes moved by the 2.5 uA units of the reset state:
+VBP is discharged only by the master mirror, VBN waits for the VBP mirror,
+and VBPC waits for VBN. A start-up pulls VBP down while VBN is low and turns
+off once VBN is up, which cuts the power-up time by a factor of 2 to 2.6.
+
+1.12 Feedback factor off on the extracted core
+----------------------------------------------
+
+With the drawn core in place, |f| at 30 MHz fell to 0.478 to 0.494, because
+the extracted wiring and the pair added capacitance at FB. Cf was widened
+from 6.35 to 6.7 um, which brings every locked corner within 1.4%. Cf is a
+MIM and the capacitance it balances is mostly gate and poly, so the cap
+corners spread the error by about 2.5% whatever the value of Cf.
 
 2 Ladder
 ========
@@ -172,3 +210,94 @@ a subfolder of another run's folder was deleted when that run emptied its
 folder. Several benches are now run in one command with ``-j 2``, each worker
 in its own folder.
 
+
+4.3 Stale plots after a failed analysis
+---------------------------------------
+
+A failed ac or noise run leaves the previous plot current, so the vectors of
+the last case would be read again without an error. Each case in
+``loop_gain`` and ``noise`` now destroys every plot first, and the current
+injection starts from the const plot.
+
+4.4 Noise input without an AC value
+-----------------------------------
+
+The first ``noise`` bench driven by the ladder named the VREFH source as the
+input, which had no AC value, and the analysis stopped with "ac input not
+found". The divider-noise check then failed the run, as intended. The source
+now carries AC 1.
+
+4.5 Step size read at the load edge
+-----------------------------------
+
+The settling measurement first read the start level of a step at the load
+edge itself, where the response is already under way, so a step 6% short
+passed the 5% check. The start level is now read 1 ns before the edge, the
+same point where holds end.
+
+4.6 Counting crossings in the control language
+----------------------------------------------
+
+ngspice has no ``sum()``, and ``eq`` does not compare plot names. Unity and
+-180 degree crossings are counted as ``mean()*length()`` rounded with
+``floor(x + 0.5)``, since the product can fall just under an integer.
+
+4.7 Crossings table read each row once
+--------------------------------------
+
+``loop_gain`` prints each phase margin twice, once a code, so the table
+generator failed on ``values.csv`` at the end of the first crossings run. It
+now takes the row names in order and each corner's worst value from
+``table.md``. signoff's summary line also ends in "and N more" after about
+30 figures, so the generator reads the bench's own log too and checks the
+names and the count against the summary.
+
+4.8 A run took the extracted core without saying so
+---------------------------------------------------
+
+Once wl_ota had its layout key, a crossings run without ``--schematic``
+simulated the extracted core while its rows still read "on the schematic".
+The crossings run with ``--schematic`` throughout, and the generator refuses
+any run whose cells are marked extracted.
+
+5 Buffer core layout
+====================
+
+5.1 Implant gap beside the pair dummies
+---------------------------------------
+
+The dummies of the input pair sat 0.3 um from the pair, which left 0.05 um
+between two psdm rectangles. The KLayout deck reported psdm.1 twice, and
+Magic reported nothing. One psdm rectangle now covers the pair and both
+dummies.
+
+5.2 M7 gate strap left open
+---------------------------
+
+The via stack from the M7 gate strap stopped at met2 and never reached the
+met3 trunk of G, so LVS found G in two pieces. The stack now goes up to met3.
+
+5.3 Fingers in another model bin
+--------------------------------
+
+M5 fingers of 6.25 um and M7 fingers of 6 um fell in the kit's 5 to 7 um
+model bin, while the schematic's 16 and 24 um devices use the bin above 7 um.
+The extracted gain was 0.6 dB low (78.07 against 78.65 dB at tt). Every
+finger is now at least 7 um wide (M5 8 um, M7 12 um), which gave 78.62 dB.
+
+5.4 Compensation caps over transistors
+--------------------------------------
+
+The first floorplan put Ca and Cs over M5. Both DRC decks passed it, but the
+kit's rule capm.10 keeps capm off nwell, diff, tap, poly, li1 and met1, and
+neither deck checks that rule. The caps now have a band of their own with
+nothing below met2 under them.
+
+5.5 Top-plate metal extracted as wiring to OUT
+----------------------------------------------
+
+Magic counts met4 over the met3 bottom plate as wiring, although capm lies
+between them. With met4 over the whole plate, 30 fF more appeared from XA and
+YA to OUT and the unity-gain frequency fell to 52.5 MHz. Via3 and met4 now
+cover a band of two rows along the upper edge of each plate, which leaves
+4.7 fF.

@@ -3,17 +3,14 @@
 #==============================================================================
 
 import os
-import re
-import subprocess
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "loop_gain.spice")
+from tests.bench_control import ROOT, run_control
+
 CIRCUIT = os.path.join(ROOT, "tests", "cases", "loop_synthetic.spice")
 VDD = 1.8
-FIGURE = re.compile(r"^(\w+) += +(\S+)$", re.MULTILINE)
 
 # three poles, no peak in the sweep: 60 dB, unity near 9.5 MHz
 PLAIN = dict(a0=2000, km=0, kc=0, f1=10e3, f2=30e6, f3=100e6, f0=100e9, q=0.5)
@@ -21,22 +18,9 @@ PLAIN = dict(a0=2000, km=0, kc=0, f1=10e3, f2=30e6, f3=100e6, f0=100e9, q=0.5)
 PEAK = dict(PLAIN, f2=1e9, f3=2e9, f0=60e6, q=4)
 
 
-def control_section():
-    with open(BENCH) as handle:
-        text = handle.read()
-    return text[text.index(".csparam"):text.index(".endc") + len(".endc")]
-
-
 def simulate(tmp_path, circuit=CIRCUIT, **values):
-    params = " ".join(f"{name}={value}" for name, value in dict(vdd=VDD, **values).items())
-    deck = tmp_path / "loop.spice"
-    deck.write_text(f"loop gain of a known loop\n.param {params}\n.include {circuit}\n"
-                    f"{control_section()}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    return run_control(tmp_path, "loop_gain.spice", circuit, "loop gain of a known loop",
+                       dict(vdd=VDD, **values))
 
 
 def loop(values, mode, code, frequency):

@@ -4,16 +4,13 @@
 
 import math
 import os
-import re
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH = os.path.join(ROOT, "benches", "noise.spice")
+from tests.bench_control import ROOT, run_control
+
 CIRCUIT = os.path.join(ROOT, "tests", "cases", "noise_units.spice")
 VDD = 1.8
-FIGURE = re.compile(r"^(\w+) += +(\S+)$", re.MULTILINE)
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 BAND = 10e6 - 1
@@ -21,22 +18,9 @@ UNIT = 5e3
 DIVIDER_UNITS, LADDER_UNITS = 16, 25
 
 
-def control_section():
-    with open(BENCH) as handle:
-        text = handle.read()
-    return text[text.index(".csparam"):text.index(".endc") + len(".endc")]
-
-
 def simulate(tmp_path, km=0, kc=0, divider_noisy=1, ladder_noisy=1):
-    params = f"vdd={VDD} km={km} kc={kc} divider_noisy={divider_noisy} ladder_noisy={ladder_noisy}"
-    deck = tmp_path / "noise.spice"
-    deck.write_text(f"noise of known units\n.param {params}\n.include {CIRCUIT}\n"
-                    f"{control_section()}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures
+    params = dict(vdd=VDD, km=km, kc=kc, divider_noisy=divider_noisy, ladder_noisy=ladder_noisy)
+    return run_control(tmp_path, "noise.spice", CIRCUIT, "noise of known units", params)
 
 
 def noise_uv(units, gain):

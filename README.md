@@ -25,28 +25,29 @@ at a quarter of every bias current, for slow calibration levels.
 ## 1 Results
 
 The table below gives the worst figure of each locked row over its corners,
-from one `signoff run signoff/wicker_ladder.toml` of this tree. Every figure
-comes from the schematic netlists (transistors, kit passives, junction areas
-and estimated wire loads). No layout is drawn yet, so no figure comes from an
-extracted layout, and the model is not built yet.
+from one `signoff run signoff/wicker_ladder.toml` of this tree. The buffer
+core wl_ota is simulated as extracted from its drawn layout (Magic,
+capacitance only). The register, ladder, bias block and divider are
+simulated from their SPICE netlists (transistors, kit passives, junction
+areas and estimated wire loads). The model is not built yet.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Fast-mode settling to 1.6 mV, 0 to 255 and back | at most 100 ns | 50.5 ns | slow | met, schematic |
-| Fast-mode settling, stretch | at most 70 ns | 50.5 ns | slow | met, schematic |
-| Low-power-mode settling | at most 400 ns | 168.0 ns | slow_cold | met, schematic |
-| Phase margin, fast mode | at least 60 deg | 77.8 deg | fast | met, schematic |
-| Phase margin, low-power mode | at least 60 deg | 81.3 deg | fast | met, schematic |
-| Open-loop DC gain, 0.4 to 1.2 V | at least 60 dB | 75.3 dB | slow | met, schematic |
-| Mismatch yield, 64 samples | at least 61 of 64 | 64 of 64 | slow_cold | met, schematic |
-| Non-monotonic code steps | 0 | 0 | every corner | met, schematic |
-| Offset at code 0, before trim | reported | -1.00 LSB | fast | schematic |
-| Full-scale gain error, before trim | reported | -0.08 LSB | slow_cold | schematic |
-| Power, fast mode | at most 1.8 mW | 0.842 mW | tt | met, schematic |
-| Power, low-power mode | at most 0.5 mW | 0.240 mW | tt | met, schematic |
-| Output noise 1 Hz to 10 MHz, from .noise | at most 300 uV | 266 uV | slow | met, schematic (estimate) |
-| Codes wrong through the register, tt | 0 | 0 | tt | met, schematic |
-| Codes wrong through the register, every corner | 0 | 0 | every corner | met, schematic |
+| Fast-mode settling to 1.6 mV, 0 to 255 and back | at most 100 ns | 47.4 ns | slow_cold | met, extracted core |
+| Fast-mode settling, stretch | at most 70 ns | 47.4 ns | slow_cold | met, extracted core |
+| Low-power-mode settling | at most 400 ns | 167.9 ns | slow_cold | met, extracted core |
+| Phase margin, fast mode | at least 60 deg | 69.9 deg | fast | met, extracted core |
+| Phase margin, low-power mode | at least 60 deg | 76.1 deg | fast | met, extracted core |
+| Open-loop DC gain, 0.4 to 1.2 V | at least 60 dB | 77.6 dB | slow | met, extracted core |
+| Mismatch yield, 64 samples | at least 61 of 64 | 64 of 64 | slow_cold | met, extracted core |
+| Non-monotonic code steps | 0 | 0 | every corner | met, extracted core |
+| Offset at code 0, before trim | reported | -0.56 LSB | fast | extracted core |
+| Full-scale gain error, before trim | reported | -0.07 LSB | slow | extracted core |
+| Power, fast mode | at most 1.8 mW | 0.858 mW | tt | met, extracted core |
+| Power, low-power mode | at most 0.5 mW | 0.245 mW | tt | met, extracted core |
+| Output noise 1 Hz to 10 MHz, from .noise | at most 300 uV | 280 uV | slow | met, extracted core (estimate) |
+| Codes wrong through the register, tt | 0 | 0 | tt | met, extracted core |
+| Codes wrong through the register, every corner | 0 | 0 | every corner | met, extracted core |
 | Model against extracted settling | at most 15% | not measured | | open |
 | Register bench failures and reset unknowns | 0 | not measured | | open |
 | Register flow slack and violations | at least 0 ns, 0 | not measured | | open |
@@ -56,25 +57,56 @@ slow_cold (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, -20 C,
 passives low). Open items, with their reasons, are listed in
 `signoff/pending`, which CI prints.
 
+The same run gives the figures below, which no locked row holds. The top
+bench loads a full-scale step together with each mode change, and starts
+from a 100 ns VDD ramp with RST_N low.
+
+| Figure | tt | slow | slow_cold | fast |
+|---|---|---|---|---|
+| Power-up, VDD at 90% to OUT within 1.6 mV of code 0 (ns) | 285 | 361 | 307 | 232 |
+| 0 to 255 with FAST 0 to 1, settling to 1.6 mV (ns) | 106 | 126 | 121 | 92 |
+| 255 to 0 with FAST 1 to 0, settling to 1.6 mV (ns) | 185 | 220 | 174 | 159 |
+| Gain margin, worst of modes and codes (dB) | 20.0 | 20.2 | 20.0 | 19.7 |
+
+The drawn core has its own configuration, `signoff/wl_ota.toml`, whose one
+`signoff run` passes Magic's and the kit's KLayout DRC with no error, matches
+the schematic in netgen, and holds the core's open-loop gain in fast mode
+(with wl_bias, the divider and 4 pF) to at least 70 dB: 77.6 dB worst, at
+slow, with a unity-gain frequency of 38 to 60 MHz. The core is
+72.1 x 71.5 um. Its layout is in `doc/wl_ota_layout.png`.
+
+The corner crossings are in `doc/crossings.rst`, generated by `make
+crossings` on the schematic netlists.
+
 ## 2 Set-up and use
 
 Two commands set up a fresh machine and run the project:
 
 | Command | What it does |
 |---|---|
-| `make tt` | installs the Python packages, synthesises the register to kit cells and runs the whole DAC (bench `top`) at tt |
-| `make test` | the same set-up, then the pytest tests and the whole sign-off run; this is the command that CI calls |
+| `make tt` | installs the Python packages, synthesises the register to kit cells, draws the buffer core and runs the whole DAC (bench `top`) at tt |
+| `make test` | the same set-up, then the pytest tests and the whole sign-off run of both configurations in `signoff/`; this is the command that CI calls |
 
-`make review` runs the block benches that back the design review (feedback
-factor, headroom, ladder step, operating points and the design script), and
+Longer runs, which CI does not make, are listed below.
+
+| Command | What it does |
+|---|---|
+| `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points and the design script), from `review/crossings.toml` |
+| `make crossings` | nine block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (about 110 CPU minutes, `CROSS_JOBS` runs at a time) |
+| `make doc/wl_ota_layout.png` | the picture of the drawn core |
+
 `signoff sim signoff/wicker_ladder.toml BENCH --corner CORNER` runs one bench
-at one corner.
+at one corner, and `--schematic` runs it on the schematic of wl_ota. The
+review benches `ota_op` and `headroom_op` read devices by name, so they run
+from `review/crossings.toml` with `--schematic`.
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, yosys with
-read_slang, and the sign-off command `signoff`, which is a tool that the
-project needs and does not contain. The last line of `signoff run` is the
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-every failure is an open item of `signoff/pending`.
+read_slang, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`, or
+the `klayout` package of `requirements.txt`), and the sign-off command
+`signoff`, which is a tool that the project needs and does not contain. The
+last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that every failure is an open item of
+`signoff/pending`.
 
 ## 3 Repository
 
@@ -83,11 +115,13 @@ The tree is laid out by view, as below.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file |
+| `layout/` | `wl_ota.py`, the klayout.db script that draws the buffer core, and its plot script |
 | `rtl/` | `wl_code_reg.sv` |
 | `flow/` | synthesis script and the netlist writer for the register |
 | `benches/` | ngspice decks, one a bench |
 | `design/` | `hybrid_design.py` and the sizing table it writes |
 | `model/` | measurement code of the benches |
-| `signoff/` | configuration, locked limits and the open items |
+| `signoff/` | configurations of the DAC and the drawn core, locked limits and the open items |
+| `review/` | configuration of the review benches and corner crossings, and the crossings table generator |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table and failure log |
+| `doc/` | design review table, failure log, crossings table and the layout picture |
