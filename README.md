@@ -92,7 +92,7 @@ Longer runs, which CI does not make, are listed below.
 | Command | What it does |
 |---|---|
 | `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points and the design script), from `review/crossings.toml` |
-| `make crossings` | nine block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (about 110 CPU minutes, `CROSS_JOBS` runs at a time) |
+| `make crossings` | nine block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (110 to 175 CPU minutes, `CROSS_JOBS` runs at a time) |
 | `make doc/wl_ota_layout.png` | the picture of the drawn core |
 
 `signoff sim signoff/wicker_ladder.toml BENCH --corner CORNER` runs one bench
