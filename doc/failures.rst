@@ -110,6 +110,16 @@ from 6.35 to 6.7 um, which brings every locked corner within 1.4%. Cf is a
 MIM and the capacitance it balances is mostly gate and poly, so the cap
 corners spread the error by about 2.5% whatever the value of Cf.
 
+1.13 Slow tail after the full-scale rise
+----------------------------------------
+
+With M3 at 96 um, the extracted core overshot by 2 mV after the rising step
+and came back with a time constant of about 20 ns, so fast settling at tt
+grew from 39 to 55 ns. The M3 gates kick VBPC while OUT slews, and VBPC sat
+on 0.5 pF of decoupling behind a 10 uA diode. Twice the VBPC current, at the
+same current density, halves the kick and the recovery time, and brought tt
+back to 39 ns. A stronger VBNC made the overshoot larger and was not kept.
+
 2 Ladder
 ========
 
