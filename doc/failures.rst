@@ -9,6 +9,8 @@ Design failures
 Each failure below was met while the design was brought up at tt, tried at
 the locked corners and the crossings with ``signoff sim``, and drawn. Each
 note gives what failed, its cause and the fix that is in the design now.
+Figures come from the schematic netlists unless a note names the extracted
+core.
 
 1 Buffer
 ========
@@ -74,13 +76,13 @@ M1 now has 2 x 48 um a half, and Ca = Cs = 0.69 pF.
 1.9 Diode-side cascode in triode on fs silicon at 85 C
 -------------------------------------------------------
 
-At fs, 1.62 V and 85 C, M3B was 15 mV into triode in low-power mode, and at
-ff and 85 C it kept 39 mV. The Vsd of M3B and M7B add up to Vsg(M7), so VBPC
+In ``headroom_op`` at fs, 1.62 V and 85 C, M3B was 15 mV into triode in
+low-power mode, and at ff and 85 C it kept 39 mV. The Vsd of M3B and M7B add up to Vsg(M7), so VBPC
 can only share that sum between them, and at 48 um and 24/1 the sum left
 64 mV above the two Vdsat. A resistor in series with the VBPC diode reached
 24 mV but left M7B at 38 mV with passives low. M3 is now 96 um wide, M7 is
-24/2, and the VBPC diode was resized, which leaves at least 56 mV to each
-device at every crossing.
+24/2, and the VBPC diode was resized. In the crossings run M3B keeps at
+least 52.7 mV and M7B 57.2 mV, both at fs, 1.62 V and 85 C.
 
 1.10 VBPC did not follow the mode change
 ----------------------------------------
@@ -93,32 +95,35 @@ centres VBPC in both modes.
 1.11 Slow power-up
 ------------------
 
-After the 100 ns VDD ramp, OUT rose to 1.6 V, undershot to 0.16 V at
-slow_cold and took 0.57 to 0.76 us to settle at code 0. The decoupling
-capacitor on VBPC was suspected, but removing it saved only 7 to 80 ns. The
-cause is a chain of bias nodes moved by the 2.5 uA units of the reset state:
-VBP is discharged only by the master mirror, VBN waits for the VBP mirror,
-and VBPC waits for VBN. A start-up pulls VBP down while VBN is low and turns
+In ``top`` with the extracted core, OUT rose to 1.6 V after the 100 ns VDD
+ramp, undershot to 0.16 V at slow_cold and took 0.50 to 0.76 us to settle at
+code 0. The decoupling capacitor on VBPC was suspected, but removing it saved
+only 7 to 80 ns in a power-up bench of the ladder and buffer (tt and
+slow_cold). The cause is a chain of bias nodes moved by the 2.5 uA units of
+the reset state: VBP is discharged only by the master mirror, VBN waits for
+the VBP mirror, and VBPC waits for VBN. A start-up pulls VBP down while VBN is low and turns
 off once VBN is up, which cuts the power-up time by a factor of 2 to 2.6.
 
 1.12 Feedback factor off on the extracted core
 ----------------------------------------------
 
-With the drawn core in place, |f| at 30 MHz fell to 0.478 to 0.494, because
-the extracted wiring and the pair added capacitance at FB. Cf was widened
-from 6.35 to 6.7 um, which brings every locked corner within 1.4%. Cf is a
-MIM and the capacitance it balances is mostly gate and poly, so the cap
-corners spread the error by about 2.5% whatever the value of Cf.
+In ``feedback_ac`` with the extracted core at the fourteen corners of the
+crossings, |f| at 30 MHz fell to 0.478 to 0.494, because the extracted wiring
+and the pair added capacitance at FB. Cf was widened from 6.35 to 6.7 um,
+which brings every locked corner within 1.4%. Cf is a MIM and the capacitance
+it balances is mostly gate and poly, so the cap corners spread the error by
+about 2.5% whatever the value of Cf.
 
 1.13 Slow tail after the full-scale rise
 ----------------------------------------
 
-With M3 at 96 um, the extracted core overshot by 2 mV after the rising step
-and came back with a time constant of about 20 ns, so fast settling at tt
-grew from 39 to 55 ns. The M3 gates kick VBPC while OUT slews, and VBPC sat
-on 0.5 pF of decoupling behind a 10 uA diode. Twice the VBPC current, at the
-same current density, halves the kick and the recovery time, and brought tt
-back to 39 ns. A stronger VBNC made the overshoot larger and was not kept.
+In ``settle_fast`` with the extracted core and M3 at 96 um, OUT overshot by
+2 mV after the rising step and came back with a time constant of about 20 ns, so
+fast settling at tt grew from 39 to 55 ns. The M3 gates kick VBPC while OUT
+slews, and VBPC sat on 0.5 pF of decoupling behind a 10 uA diode. Twice the
+VBPC current, at the same current density, halves the kick and the recovery
+time, and brought tt back to 39 ns. A stronger VBNC made the overshoot larger
+and was not kept.
 
 2 Ladder
 ========
