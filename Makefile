@@ -6,6 +6,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/wicker_ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 REVIEW  := review/crossings.toml
 LIB_TT  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
@@ -72,8 +73,7 @@ tt: netlist layout
 
 test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/wl_ota.toml
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # Review runs: blocks alone, at the corners their findings name. Every run
 # goes ahead when one misses a row, and the target fails at the end.
