@@ -69,6 +69,8 @@ CL    OUT   0      4p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set worst_crossings = 0
 set worst_margin = 1000
 
@@ -106,6 +108,7 @@ foreach mode 1 0
     let loop_mag = mag(loop)
     let loop_db = db(loop)
     let loop_deg = cph(loop)*180/pi
+    wrdata loop_gain_fast{$mode}_code{$code}.txt loop_db loop_deg
 
     * a failed meas keeps the old value, so reset both first
     let ugf = -1

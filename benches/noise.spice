@@ -55,6 +55,8 @@ CL    OUT   0      4p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set worst = 0
 
 foreach mode 1 0
@@ -76,6 +78,11 @@ foreach mode 1 0
 
     * VRH is only the reference of the input-referred figure, which is unused
     noise v(out) vrh dec 20 1 10meg 1
+
+    * onoise_spectrum is in the plot before the totals, so step back to write it
+    setplot previous
+    wrdata noise_fast{$mode}_code{$code}.txt onoise_spectrum
+    setplot next
 
     * the per-device totals show that the kit's poly units are noisy
     let poly = 0

@@ -79,6 +79,58 @@ echo "cb_ff = $&cb_ff"
 let cb = cb_ff*1e-15
 echo "cb = $&cb"
 
+* drain currents at the same operating point, for gm/Id
+let id1_ua = (abs(@m.xdut.xota.xm1a1.{$plvt}[id]) + abs(@m.xdut.xota.xm1a2.{$plvt}[id]))*1e6
+let id2_ua = abs(@m.xdut.xota.xm2a.{$nfet}[id])*1e6
+let id3_ua = abs(@m.xdut.xota.xm3a.{$plvt}[id])*1e6
+let id4_ua = abs(@m.xdut.xota.xm4.{$nfet}[id])*1e6
+echo "id1_ua = $&id1_ua"
+echo "id2_ua = $&id2_ua"
+echo "id3_ua = $&id3_ua"
+echo "id4_ua = $&id4_ua"
+
+* CB without the Miller part: cgg of M4 is intrinsic only, so its source and
+* bulk overlaps are added and its gate-drain part, which bridges V1 and OUT,
+* is printed apart
+let cb_m4_gs_ff = (@m.xdut.xota.xm4.{$nfet}[cgg] + @m.xdut.xota.xm4.{$nfet}[cgd] + @m.xdut.xota.xm4.{$nfet}[cgso] + @m.xdut.xota.xm4.{$nfet}[cgbo])*1e15
+let cgd4_ff = (@m.xdut.xota.xm4.{$nfet}[cgdo] - @m.xdut.xota.xm4.{$nfet}[cgd])*1e15
+let cb_core_ff = cb_m2_ff + cb_m3_ff + cb_m4_gs_ff
+echo "cb_m4_gs_ff = $&cb_m4_gs_ff"
+echo "cgd4_ff = $&cgd4_ff"
+echo "cb_core_ff = $&cb_core_ff"
+
+* folding node XA: drains of M1A and M6A, source of M2A
+let cxa_m1_ff = (@m.xdut.xota.xm1a1.{$plvt}[cdd] + @m.xdut.xota.xm1a1.{$plvt}[capbd] + @m.xdut.xota.xm1a1.{$plvt}[cgdo] + @m.xdut.xota.xm1a2.{$plvt}[cdd] + @m.xdut.xota.xm1a2.{$plvt}[capbd] + @m.xdut.xota.xm1a2.{$plvt}[cgdo])*1e15
+let cxa_m6_ff = (@m.xdut.xota.xm6a.{$nfet}[cdd] + @m.xdut.xota.xm6a.{$nfet}[capbd] + @m.xdut.xota.xm6a.{$nfet}[cgdo])*1e15
+let cxa_m2_ff = (@m.xdut.xota.xm2a.{$nfet}[css] + @m.xdut.xota.xm2a.{$nfet}[capbs] + @m.xdut.xota.xm2a.{$nfet}[cgso])*1e15
+let cxa_ff = cxa_m1_ff + cxa_m6_ff + cxa_m2_ff
+echo "cxa_m1_ff = $&cxa_m1_ff"
+echo "cxa_m6_ff = $&cxa_m6_ff"
+echo "cxa_m2_ff = $&cxa_m2_ff"
+echo "cxa_ff = $&cxa_ff"
+
+* cascode node YA: source of M3A, drain of M7A
+let cya_m3_ff = (@m.xdut.xota.xm3a.{$plvt}[css] + @m.xdut.xota.xm3a.{$plvt}[capbs] + @m.xdut.xota.xm3a.{$plvt}[cgso])*1e15
+let cya_m7_ff = (@m.xdut.xota.xm7a.{$plvt}[cdd] + @m.xdut.xota.xm7a.{$plvt}[capbd] + @m.xdut.xota.xm7a.{$plvt}[cgdo])*1e15
+let cya_ff = cya_m3_ff + cya_m7_ff
+echo "cya_m3_ff = $&cya_m3_ff"
+echo "cya_m7_ff = $&cya_m7_ff"
+echo "cya_ff = $&cya_ff"
+
+* mirror node G: gates of M7A and M7B, drains of M2B and M3B
+let cg_m7_ff = (@m.xdut.xota.xm7a.{$plvt}[cgg] + @m.xdut.xota.xm7a.{$plvt}[cgso] + @m.xdut.xota.xm7a.{$plvt}[cgdo] + @m.xdut.xota.xm7b.{$plvt}[cgg] + @m.xdut.xota.xm7b.{$plvt}[cgso] + @m.xdut.xota.xm7b.{$plvt}[cgdo])*1e15
+let cg_cascode_ff = (@m.xdut.xota.xm2b.{$nfet}[cdd] + @m.xdut.xota.xm2b.{$nfet}[capbd] + @m.xdut.xota.xm2b.{$nfet}[cgdo] + @m.xdut.xota.xm3b.{$plvt}[cdd] + @m.xdut.xota.xm3b.{$plvt}[capbd] + @m.xdut.xota.xm3b.{$plvt}[cgdo])*1e15
+let cg_ff = cg_m7_ff + cg_cascode_ff
+echo "cg_m7_ff = $&cg_m7_ff"
+echo "cg_cascode_ff = $&cg_cascode_ff"
+echo "cg_ff = $&cg_ff"
+
+* Ca and Cs at the corner's MIM values
+let ca_ff = @c.xdut.xota.xca.c1[capacitance]*1e15
+let cs_ff = @c.xdut.xota.xcs.c1[capacitance]*1e15
+echo "ca_ff = $&ca_ff"
+echo "cs_ff = $&cs_ff"
+
 * branch currents from a transient, since a failed op would pass silently
 save @m.xdut.xota.xm10.{$plvt}[id] @m.xdut.xota.xm6a.{$nfet}[id] @m.xdut.xota.xm2a.{$nfet}[id]
 save @m.xdut.xota.xm2b.{$nfet}[id] @m.xdut.xota.xm5.{$plvt}[id] @m.xdut.xota.xm4.{$nfet}[id] vdd#branch out

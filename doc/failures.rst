@@ -316,3 +316,45 @@ between them. With met4 over the whole plate, 30 fF more appeared from XA and
 YA to OUT and the unity-gain frequency fell to 52.5 MHz. Via3 and met4 now
 cover a band of two rows along the upper edge of each plate, which leaves
 4.7 fF.
+
+6 Error and noise model
+=======================
+
+6.1 Second-stage gate wound far below the transistors'
+------------------------------------------------------
+
+The first large-signal model took the cascodes and the mirror as linear
+transconductances. In a rising full-scale step V1 then fell 0.47 V in fast
+mode and 2 V in low-power mode, where the transistors hold it within 0.17 V,
+and the model overshot by 53 mV and 100 mV. Its low-power settling came out at
+203 ns against 116 ns at tt. M2A, M3A and M7 are now square-law devices that
+stop at zero current, and M2A and M3A enter triode as V1 nears XA or YA.
+
+6.2 Model linearised about the wrong end of the step
+----------------------------------------------------
+
+With its conductances taken at the final output level but its states starting
+at zero, the model subtracted the divider and output conductance current of the
+whole swing (about 30 uA) while slewing, and the rising step came out 26%
+slower than the transistors'. Each step now starts from the model's own DC
+solution at the starting input, about the operating point of its end level.
+M4 follows an EKV-style law fitted to its gm/Id, because a square law cut it
+off 20 mV too early.
+
+6.3 Intrinsic capacitance on the wrong node of extracted fingers
+----------------------------------------------------------------
+
+ngspice gives the intrinsic cdd and css of a device's physical drain and source,
+but the junction and overlap terms in the netlist's terminal order. Magic
+writes about half of the fingers the other way round, so the 2 um long M6
+fingers put their source capacitance on XA, which came out at 458 fF against
+198 fF. The intrinsic terms now go to the node that each device's role makes
+its physical source.
+
+6.4 Buffer offset run too slow
+------------------------------
+
+One operating point of 64 mismatch copies of the buffer in a deck took 7
+minutes (eight copies took 32 s, one copy 1.7 s), because the copies share
+gmin stepping on one large matrix. The offset spread now comes from 32 runs of
+one copy each, with seeds 1 to 32, two at a time.

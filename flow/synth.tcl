@@ -36,3 +36,6 @@ delete =A:blackbox
 
 file mkdir build
 write_json build/wl_code_reg.json
+
+# The same netlist for the Icarus reset test
+write_verilog -noattr build/wl_code_reg.v

@@ -103,8 +103,8 @@ GOOD = "gm1 = 4.8e-4\ngm2 = 3.1e-4\ngm3 = 2.9e-4\ngm4 = 2.2e-3\ngm6 = 3.0e-4\ngm
 
 def test_operating_point_read():
     found = hd.read_operating_point("fast = 1\n" + GOOD)
-    assert found["gm1"] == pytest.approx(4.8e-4)
-    assert found["cb"] == pytest.approx(2.1e-13)
+    assert found["gm1"] == pytest.approx(4.8e-4, rel=1e-9, abs=0)
+    assert found["cb"] == pytest.approx(2.1e-13, rel=1e-9, abs=0)
 
 
 def test_operating_point_missing_value_fails():
@@ -130,7 +130,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_built_compensation_from_netlist():
-    assert hd.built_compensation(CASES / "mim_pair.spice") == pytest.approx(10.15 * 20.15 * 2e-15)
+    expected = 10.15 * 20.15 * 2e-15
+    assert hd.built_compensation(CASES / "mim_pair.spice") == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_built_compensation_refuses_unequal_pair():
@@ -143,3 +144,240 @@ def test_built_compensation_refuses_missing_capacitor(tmp_path):
     lone.write_text((CASES / "mim_pair.spice").read_text().replace("XCS", "* XCS"))
     with pytest.raises(ValueError):
         hd.built_compensation(lone)
+
+
+#------------------------------------------------------------------------------
+# Node model
+#------------------------------------------------------------------------------
+
+# wl_ota at tt, rounded: gm1 of one side, gm2, gm3, gm4, gm7 (S) and Ca, CB, CL (F)
+NODE = dict(gm1=500e-6, gm2=740e-6, gm3=600e-6, gm4=3.2e-3, ca=0.69e-12, cs=0.69e-12, cb=0.2e-12,
+            cl=4.3e-12, f=0.5)
+
+
+def weighted_poles(network):
+    poles, weights = network.modes()
+    return np.sort_complex(poles[np.abs(weights) > 1e-9])
+
+
+def test_network_is_eq1_when_symmetric():
+    loop = hd.Loop(500e-6, 740e-6, 3.2e-3, 0.69e-12, 0.2e-12, 4.3e-12, 0.5)
+    network = hd.Network(**dict(NODE, gm3=740e-6))
+    assert np.allclose(weighted_poles(network), np.sort_complex(loop.poles()), rtol=1e-9)
+    assert network.slow_pole() == pytest.approx(loop.slow_pole(), rel=1e-9, abs=0)
+    assert network.linear_settling_time() == pytest.approx(hd.linear_settling_time(loop), abs=1e-11)
+
+
+def test_network_takes_gm3_and_cs():
+    # quartic of the four nodes with half the signal at XA and half at YA
+    gm1, gm2, gm3, gm4, f = 500e-6, 740e-6, 600e-6, 3.2e-3, 0.5
+    ca, cs, cb, cl = 0.69e-12, 0.5e-12, 0.2e-12, 4.3e-12
+    quartic = [cb * cl * ca * cs,
+               cb * (cl * ca * gm3 + cl * cs * gm2 - ca * cs * f * gm1 + ca * cs * gm2 + ca * cs * gm3),
+               (2 * cb * cl * gm2 * gm3 - cb * ca * f * gm1 * gm3 + 2 * cb * ca * gm2 * gm3
+                - cb * cs * f * gm1 * gm2 + 2 * cb * cs * gm2 * gm3 + 2 * ca * cs * gm2 * gm4
+                + 2 * ca * cs * gm3 * gm4) / 2,
+               gm4 * (ca * f * gm1 * gm3 + 2 * ca * gm2 * gm3 + cs * f * gm1 * gm2 + 2 * cs * gm2 * gm3) / 2,
+               f * gm1 * gm2 * gm3 * gm4]
+    network = hd.Network(gm1, gm2, gm3, gm4, ca, cs, cb, cl, f)
+    assert np.allclose(np.sort_complex(network.poles()), np.sort_complex(np.roots(quartic)), rtol=1e-9)
+
+
+def test_network_node_and_miller_capacitance():
+    # equal node capacitance cx at XA and YA, and cgd from V1 to OUT: the
+    # odd mode of XA and YA drops out at -gm2 / (Ca + cx), the rest is a cubic
+    gm1, gm2, gm4, ca, cb, cl, f = 500e-6, 740e-6, 3.2e-3, 0.69e-12, 0.2e-12, 4.3e-12, 0.5
+    cx, cgd = 0.15e-12, 12e-15
+    cubic = [cb * cl * ca + cb * cl * cx + cb * ca * cgd + 2 * cb * ca * cx + cb * cgd * cx
+             + cl * ca * cgd + cl * cgd * cx + 2 * ca * cgd * cx,
+             cb * cl * gm2 - cb * ca * f * gm1 + 2 * cb * ca * gm2 + cb * cgd * gm2 + cl * cgd * gm2
+             - ca * cgd * f * gm1 + ca * cgd * gm4 + cgd * cx * gm4,
+             gm2 * (2 * ca * gm4 - cgd * f * gm1 + cgd * gm4),
+             f * gm1 * gm2 * gm4]
+    network = hd.Network(gm1, gm2, gm2, gm4, ca, ca, cb, cl, f, cxa=cx, cya=cx, cgd4=cgd)
+    assert np.allclose(weighted_poles(network), np.sort_complex(np.roots(cubic)), rtol=1e-9)
+    poles, weights = network.modes()
+    odd = np.argmin(np.abs(poles + gm2 / (ca + cx)))
+    assert poles[odd].real == pytest.approx(-gm2 / (ca + cx), rel=1e-9, abs=0)
+    assert abs(weights[odd]) < 1e-9
+
+
+def test_network_mirror_node():
+    # symmetric core with the mirror node G (cg, gm7): a quartic
+    gm1, gm2, gm4, gm7, f = 500e-6, 740e-6, 3.2e-3, 230e-6, 0.5
+    ca, cb, cl, cg = 0.69e-12, 0.2e-12, 4.3e-12, 0.6e-12
+    quartic = [2 * cb * cl * ca * cg,
+               2 * cb * cl * ca * gm7 + 2 * cb * cl * cg * gm2 - cb * ca * cg * f * gm1
+               + 4 * cb * ca * cg * gm2,
+               2 * cb * cl * gm2 * gm7 - 2 * cb * ca * f * gm1 * gm7 + 4 * cb * ca * gm2 * gm7
+               + 4 * ca * cg * gm2 * gm4,
+               4 * ca * gm2 * gm4 * gm7 + cg * f * gm1 * gm2 * gm4,
+               2 * f * gm1 * gm2 * gm4 * gm7]
+    network = hd.Network(gm1, gm2, gm2, gm4, ca, ca, cb, cl, f, gm7=gm7, cg=cg)
+    assert np.allclose(weighted_poles(network), np.sort_complex(np.roots(quartic)), rtol=1e-9)
+
+
+def test_network_step_starts_at_zero_and_ends_at_one_over_f():
+    network = hd.Network(**NODE, cxa=0.2e-12, cya=0.1e-12, cgd4=12e-15, gm7=230e-6, cg=0.6e-12)
+    _, weights = network.modes()
+    assert weights.sum().real == pytest.approx(1.0, abs=1e-9)
+    y, _, b = network.matrices()
+    assert np.linalg.solve(y, b)[hd.OUT] == pytest.approx(1 / NODE["f"], rel=1e-9, abs=0)
+
+
+def test_network_refuses_bad_values():
+    with pytest.raises(ValueError):
+        hd.Network(**dict(NODE, gm3=0.0)).poles()
+    with pytest.raises(ValueError):
+        hd.Network(**NODE, cxa=-1e-15).poles()
+    with pytest.raises(ValueError):
+        hd.Network(**NODE, cg=0.6e-12).poles()
+
+
+def test_raise_for_settling_takes_the_first_gm1_that_settles():
+    start = hd.Network(**dict(NODE, gm1=200e-6), cxa=0.2e-12, cya=0.1e-12, gm7=230e-6, cg=0.6e-12)
+    sized = hd.raise_for_settling(start, ceiling=1e-3, target=45e-9)
+    assert sized.linear_settling_time() <= 45e-9
+    assert replace(sized, gm1=sized.gm1 / 1.005).linear_settling_time() > 45e-9
+    with pytest.raises(ValueError):
+        hd.raise_for_settling(start, ceiling=250e-6, target=45e-9)
+
+
+def test_noise_floor_fills_the_built_capacitance():
+    unit = hd.compensation_total(1.1, 0.67, 0.5, 226e-6, 0.0, 0.0)
+    gm1 = hd.noise_floor(1082e-6, 228e-6, 0.69e-12, unit)
+    total = hd.compensation_total(1.1, 0.67, 0.5, 226e-6, 1082e-6 / gm1, 228e-6 / gm1)
+    assert total == pytest.approx(2 * 0.69e-12, rel=1e-9, abs=0)
+    with pytest.raises(ValueError):
+        hd.noise_floor(1082e-6, 228e-6, 0.4 * unit, unit)
+
+
+#------------------------------------------------------------------------------
+# Node capacitances and wiring
+#------------------------------------------------------------------------------
+
+def test_node_point_read():
+    point = hd.read_node_point((CASES / "design_ota_op.log").read_text())
+    assert point["gm3"] == pytest.approx(603.817e-6, rel=1e-9, abs=0)
+    assert point["id1"] == pytest.approx(30.844e-6, rel=1e-9, abs=0)
+    assert point["cxa"] == pytest.approx(160.131e-15, rel=1e-9, abs=0)
+    assert point["cb_core"] == pytest.approx(187.37e-15, rel=1e-9, abs=0)
+    assert point["cgd4"] == pytest.approx(11.7558e-15, rel=1e-9, abs=0)
+    assert point["ca"] == pytest.approx(688.205e-15, rel=1e-9, abs=0)
+
+
+def test_node_point_missing_capacitance_fails():
+    text = (CASES / "design_ota_op.log").read_text().replace("cxa_ff = 160.131\n", "")
+    with pytest.raises(ValueError):
+        hd.read_node_point(text)
+
+
+def test_node_point_empty_capacitance_fails():
+    text = (CASES / "design_ota_op.log").read_text().replace("cya_ff = 74.7646", "cya_ff = ")
+    with pytest.raises(ValueError):
+        hd.read_node_point(text)
+
+
+def test_node_point_disagreeing_transient_fails():
+    text = (CASES / "design_ota_op.log").read_text().replace("id2_ua = 40.3924", "id2_ua = 24.6")
+    with pytest.raises(ValueError):
+        hd.read_node_point(text)
+
+
+def test_wiring_known_answer():
+    wiring = hd.read_wiring((CASES / "design_wiring.spice").read_text())
+    assert wiring["xa"] == pytest.approx((4e-15, 10e-15), rel=1e-9, abs=0)
+    assert wiring["ya"] == pytest.approx((3e-15, 5e-15), rel=1e-9, abs=0)
+    assert wiring["v1"] == pytest.approx((1e-15, 6.5e-15), rel=1e-9, abs=0)
+    assert wiring["g"] == pytest.approx((0.0, 7.5e-15), rel=1e-9, abs=1e-30)
+
+
+def test_wiring_missing_node_fails():
+    text = (CASES / "design_wiring.spice").read_text()
+    text = text.replace("Cw3 OUT ya 3e-15\n", "").replace("Cw4 ya VDD 5e-15\n", "")
+    with pytest.raises(ValueError):
+        hd.read_wiring(text)
+
+
+def test_wiring_garbled_value_fails():
+    text = (CASES / "design_wiring.spice").read_text().replace("8e-15", "8f")
+    with pytest.raises(ValueError):
+        hd.read_wiring(text)
+
+
+def test_wiring_without_core_fails():
+    text = (CASES / "design_wiring.spice").read_text().replace("wl_ota", "other")
+    with pytest.raises(ValueError):
+        hd.read_wiring(text)
+
+
+#------------------------------------------------------------------------------
+# Widths and trial netlists
+#------------------------------------------------------------------------------
+
+UT = 0.025865
+
+
+def test_inversion_coefficient_known_answer():
+    # gm/Id = 2 / (n Ut (1 + sqrt(1 + 4 IC))) is 1 / (2 n Ut) at IC = 2
+    assert hd.inversion_coefficient(1 / (2 * 1.3 * UT), UT) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        hd.inversion_coefficient(1 / (1.3 * UT), UT)
+
+
+def test_resize_known_answer():
+    # IC 2 to IC 4 at the same current halves the width
+    current = 40e-6
+    gm_at_ic4 = current * 2 / (1.3 * UT * (1 + np.sqrt(17)))
+    assert hd.resize(10.0, current / (2 * 1.3 * UT), current, gm_at_ic4, UT) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        hd.resize(10.0, current / (2 * 1.3 * UT), current, 0.99 * current / (1.3 * UT), UT)
+
+
+def test_trial_netlist_round_trip():
+    text = (CASES / "design_ota.spice").read_text()
+    assert hd.read_widths(text) == {"M1": 48.0, "M2": 16.0, "M3": 96.0, "M4": 48.0}
+    trial = hd.write_trial(text, {"M1": 14.08, "M2": 16.0, "M3": 98.77, "M4": 22.19})
+    assert hd.read_widths(trial) == {"M1": 14.08, "M2": 16.0, "M3": 98.77, "M4": 22.19}
+    assert "XM4   OUT  V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=22.19 l=0.5\n" in trial
+    assert "+ ad=6.435 as=6.435 pd=44.96 ps=44.96\n" in trial
+    assert "XM6A  XA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2 m=7\n" in trial
+
+
+def test_trial_netlist_missing_instance_fails():
+    text = (CASES / "design_ota.spice").read_text().replace("XM2B ", "XM2C ")
+    with pytest.raises(ValueError):
+        hd.write_trial(text, {"M1": 14.0, "M2": 16.0, "M3": 96.0, "M4": 22.0})
+    with pytest.raises(ValueError):
+        hd.read_widths(text)
+
+
+def test_trial_netlist_unequal_pair_fails():
+    text = (CASES / "design_ota.spice").read_text().replace("VBPC YB   VDD  sky130_fd_pr__pfet_01v8_lvt w=96",
+                                                            "VBPC YB   VDD  sky130_fd_pr__pfet_01v8_lvt w=90")
+    with pytest.raises(ValueError):
+        hd.read_widths(text)
+
+
+#------------------------------------------------------------------------------
+# Refinement loop
+#------------------------------------------------------------------------------
+
+def test_refine_that_never_settles_fails(tmp_path, monkeypatch):
+    point = hd.read_node_point((CASES / "design_ota_op.log").read_text())
+    runs = []
+
+    def simulate(netlist, out):
+        runs.append(netlist)
+        swing = dict(point, cb_core=point["cb_core"] * (1.3 if len(runs) % 2 else 1.0))
+        return {"tt": swing, "slow": swing}
+
+    monkeypatch.setattr(hd, "BUILD", tmp_path)
+    wiring = hd.read_wiring((CASES / "design_wiring.spice").read_text())
+    monkeypatch.setattr(hd, "extract_wiring", lambda out: wiring)
+    monkeypatch.setattr(hd, "simulate_core", simulate)
+    _, _, start = hd.paper_rows(ca=0.6882e-12)
+    with pytest.raises(RuntimeError):
+        hd.refine(start, limit=2, log=None)
+    assert len(runs) == 3
+    assert (tmp_path / "pass2" / "wl_ota.spice").is_file()

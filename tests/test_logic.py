@@ -1,0 +1,116 @@
+#==============================================================================
+# test_logic.py  logic bench summaries and reset test on known netlists
+#==============================================================================
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
+logic = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic)
+
+
+def summary(name, fields):
+    return logic.parse_summary((CASES / f"logic_{name}.log").read_text(), fields)
+
+
+def run(tmp_path, *args, env_dir=True):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if env_dir:
+        env["SIGNOFF_DIR"] = str(tmp_path)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), *args],
+                          cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def figures_of(result):
+    figures = {}
+    for line in (result.stdout + result.stderr).splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = int(value)
+    return figures
+
+
+#------------------------------------------------------------------------------
+# Summary lines
+#------------------------------------------------------------------------------
+
+def test_bench_pass():
+    assert summary("bench_pass", logic.BENCH_FIELDS) == {"failures": 0, "checks": 8222}
+
+
+def test_bench_failures_counted():
+    assert summary("bench_fail", logic.BENCH_FIELDS)["failures"] == 3
+
+
+def test_reset_unknowns_and_failures_add_up():
+    bench = summary("bench_fail", logic.BENCH_FIELDS)
+    reset = summary("reset_unknown", logic.RESET_FIELDS)
+    assert logic.combine(bench, reset) == {"failures": 5, "unknown_outputs": 1}
+
+
+def test_reset_pass():
+    bench = summary("bench_pass", logic.BENCH_FIELDS)
+    reset = summary("reset_pass", logic.RESET_FIELDS)
+    assert logic.combine(bench, reset) == {"failures": 0, "unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("name", ["bench_no_summary", "bench_garbled", "bench_two_summaries",
+                                  "bench_no_checks"])
+def test_bad_bench_summary_fails(name):
+    with pytest.raises(logic.LogicError):
+        summary(name, logic.BENCH_FIELDS)
+
+
+def test_reordered_reset_summary_fails():
+    with pytest.raises(logic.LogicError):
+        summary("reset_reordered", logic.RESET_FIELDS)
+
+
+def test_reset_that_starts_known_fails():
+    bench = summary("bench_pass", logic.BENCH_FIELDS)
+    reset = summary("reset_known_start", logic.RESET_FIELDS)
+    with pytest.raises(logic.LogicError):
+        logic.combine(bench, reset)
+
+
+#------------------------------------------------------------------------------
+# Whole command
+#------------------------------------------------------------------------------
+
+def test_clean_netlist(tmp_path):
+    result = run(tmp_path, "--netlist", str(CASES / "logic_netlist.v"))
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result) == {"failures": 0, "unknown_outputs": 0}
+    assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+
+
+def test_netlist_without_mode_reset(tmp_path):
+    result = run(tmp_path, "--netlist", str(CASES / "logic_netlist_no_reset.v"))
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["unknown_outputs"] == 1
+    assert figures["failures"] > 0
+
+
+@pytest.mark.parametrize("netlist", ["logic_netlist_garbled.v", "logic_netlist_missing.v"])
+def test_bad_netlist_fails(tmp_path, netlist):
+    result = run(tmp_path, "--netlist", str(CASES / netlist))
+    assert result.returncode != 0
+    assert figures_of(result) == {}
+    assert "=" not in result.stdout + result.stderr
+
+
+def test_no_signoff_dir_fails(tmp_path):
+    result = run(tmp_path, "--netlist", str(CASES / "logic_netlist.v"), env_dir=False)
+    assert result.returncode != 0
+    assert figures_of(result) == {}
