@@ -21,7 +21,7 @@ CROSS_CORNERS := tt slow slow_cold fast \
 CROSS_BENCHES := ladder_step linearity headroom_op open_loop feedback_ac \
                  loop_gain settle_fast settle_low_power register_step
 
-.PHONY: all setup netlist layout test tt review crossings plots clean
+.PHONY: all setup netlist layout test tt review crossings plots model-records clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -124,6 +124,27 @@ plots: $(PLOTS)
 
 $(PLOTS): doc/%.png: doc/plot_curves.py $(PLOT_OUT)/spec/values.csv
 	$(PYTHON) doc/plot_curves.py $(PLOT_OUT) $* $@
+
+#------------------------------------------------------------------------------
+# Model records
+#------------------------------------------------------------------------------
+
+MODEL_OUT     ?= build/model_records
+MODEL_CORNERS := tt slow slow_cold fast
+MODEL_SAMPLES ?= 100000
+MODEL_JOBS    ?= 2
+
+# The model bench at every corner, MODEL_JOBS at a time, then the long records
+# from the parameters that each run kept. A record that misses a limit is
+# written into the page as a miss. A corner whose run left no record, or a
+# damaged one, fails the target when the records are read.
+model-records: netlist layout
+	rm -rf $(MODEL_OUT)
+	mkdir -p $(MODEL_OUT)
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P $(MODEL_JOBS) -I{} sh -c \
+	  '$(SIGNOFF) sim $(CONFIG) model --corner {} --out $(MODEL_OUT)/{} > $(MODEL_OUT)/{}.log 2>&1 || echo "model at {} exited with an error, see $(MODEL_OUT)/{}.log"'
+	$(PYTHON) -m model.records $(MODEL_OUT) --corners $(MODEL_CORNERS) --samples $(MODEL_SAMPLES) \
+	  --jobs $(MODEL_JOBS) -o doc/model_records.rst
 
 clean:
 	rm -rf build

@@ -292,8 +292,14 @@ def output_noise(p, input_density, ladder_ohms, temperature_c, low=1.0, high=10e
     return math.sqrt(np.trapezoid(density, frequencies)), frequencies, density
 
 
+def input_density(white, flicker, exponent):
+    """Input-referred density S(f) = white + flicker / f^exponent, V^2/Hz."""
+    return lambda frequency: white + flicker / np.asarray(frequency, dtype=float) ** exponent
+
+
 def fit_input_noise(frequencies, density):
-    """White level and flicker coefficient of S(f) = white + flicker / f, fitted on log error."""
+    """White level, flicker coefficient and flicker exponent of the input-referred
+    density, fitted on log error, with the worst log error left."""
     from scipy.optimize import least_squares
 
     frequencies = np.asarray(frequencies, dtype=float)
@@ -304,11 +310,11 @@ def fit_input_noise(frequencies, density):
     flicker = float(max(density[0] - white, white) * frequencies[0])
 
     def error(x):
-        return np.log((np.exp(x[0]) + np.exp(x[1]) / frequencies) / density)
+        return np.log(input_density(np.exp(x[0]), np.exp(x[1]), x[2])(frequencies) / density)
 
-    fit = least_squares(error, [math.log(white), math.log(flicker)])
+    fit = least_squares(error, [math.log(white), math.log(flicker), 1.0], bounds=([-np.inf, -np.inf, 0.5],
+                                                                               [np.inf, np.inf, 1.5]))
     if not fit.success:
         raise ValueError(f"the input noise fit failed: {fit.message}")
-    white, flicker = math.exp(fit.x[0]), math.exp(fit.x[1])
     worst = float(np.max(np.abs(fit.fun)))
-    return white, flicker, worst
+    return math.exp(fit.x[0]), math.exp(fit.x[1]), float(fit.x[2]), worst

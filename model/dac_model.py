@@ -84,6 +84,18 @@ def model_steps(parameters, wave, window):
     return worst_by_direction(found)
 
 
+def ladder_steps(wave):
+    """Settling of LADDER alone to half the output band, each code step."""
+    loads = decode_loads(wave)
+    ends = hold_ends(wave, loads)
+    found = []
+    for previous, load, end in zip(loads, loads[1:], ends[1:]):
+        if load.code != previous.code:
+            seconds = entry_time(wave["time"], wave["ladder"], load.time, end, band=BAND / 2)
+            found.append(("rise" if load.code > previous.code else "fall", seconds))
+    return worst_by_direction(found)
+
+
 def worst_by_direction(found):
     worst = {}
     for direction, seconds in found:
@@ -147,6 +159,7 @@ def run(environ):
 
     # Settling
     wave = read_wrdata(step_wave, required=["ladder"])
+    ladder_alone = ladder_steps(wave)
     model_fast = model_steps({"rise": buffers[1, 0.6][0], "fall": buffers[1, 0.2][0]}, wave,
                              window=blocks.STEP_HOLD)
     model_low = model_steps({"rise": buffers[0, 0.6][0], "fall": buffers[0, 0.2][0]}, wave,
@@ -165,10 +178,10 @@ def run(environ):
     for name, parameters, spectrum in (("fast", fast, fast_noise), ("low_power", slow, slow_noise)):
         frequencies, density = spectrum
         band = frequencies <= 1e6
-        white, flicker, misfit = buffer.fit_input_noise(frequencies[band], density[band])
-        fits[name] = {"white": white, "flicker": flicker, "misfit": misfit}
-        noise[name], _, _ = buffer.output_noise(parameters, lambda f: white + flicker / f, ladder_ohms,
-                                                corner.temp)
+        white, flicker, exponent, misfit = buffer.fit_input_noise(frequencies[band], density[band])
+        fits[name] = {"white": white, "flicker": flicker, "exponent": exponent, "misfit": misfit}
+        noise[name], _, _ = buffer.output_noise(parameters, buffer.input_density(white, flicker, exponent),
+                                                ladder_ohms, corner.temp)
 
     pm_fast, _ = buffer.phase_margin(fast)
     pm_low, _ = buffer.phase_margin(slow)
@@ -184,6 +197,7 @@ def run(environ):
         "model_rise_ns":             model_fast["rise"] * 1e9,
         "model_fall_ns":             model_fast["fall"] * 1e9,
         "model_low_power_ns":        max(model_low.values()) * 1e9,
+        "ladder_settle_ns":          max(ladder_alone.values()) * 1e9,
         "model_pm_fast_deg":         pm_fast,
         "model_pm_low_power_deg":    pm_low,
         "model_yield":               float(np.mean(good)),

@@ -30,7 +30,7 @@ def ideal(code):
     return ZERO_LEVEL + code * LSB
 
 
-def entry_time(time, out, start, end):
+def entry_time(time, out, start, end, band=BAND):
     """Time from start until OUT last enters the band around its value at end."""
     if end <= start:
         raise WaveformError("a hold has no length")
@@ -41,13 +41,13 @@ def entry_time(time, out, start, end):
     window_time = np.concatenate(([start], time[inside]))
     window_out = np.concatenate(([np.interp(start, time, out)], out[inside]))
     final = window_out[-1]
-    outside = np.abs(window_out - final) > BAND
+    outside = np.abs(window_out - final) > band
     if not np.any(outside):
         return 0.0
 
     last = int(np.nonzero(outside)[0][-1])
     before, after = abs(window_out[last] - final), abs(window_out[last + 1] - final)
-    fraction = (before - BAND) / (before - after) if before != after else 1.0
+    fraction = (before - band) / (before - after) if before != after else 1.0
     entered = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
     return entered - start
 

@@ -680,3 +680,36 @@ def test_node_capacitance_sends_wires_to_their_coupling():
     assert nodes["g"] == pytest.approx(32 * femto, rel=1e-12)
     assert nodes["ya"] == pytest.approx(64 * femto, rel=1e-12)
     assert nodes["out"] == 0.0
+
+
+#------------------------------------------------------------------------------
+# Input noise fit and output noise
+#------------------------------------------------------------------------------
+
+def test_noise_fit_recovers_white_flicker_and_exponent():
+    frequencies = np.logspace(0, 6, 61)
+    density = buffer.input_density(2e-15, 4e-12, 0.85)(frequencies)
+    white, flicker, exponent, misfit = buffer.fit_input_noise(frequencies, density)
+    assert white == pytest.approx(2e-15, rel=1e-3)
+    assert flicker == pytest.approx(4e-12, rel=1e-3)
+    assert exponent == pytest.approx(0.85, abs=1e-3)
+    assert misfit < 1e-3
+
+
+@pytest.mark.parametrize("density", [np.zeros(10), -np.ones(10), np.ones(3)])
+def test_noise_fit_refuses_an_empty_or_negative_spectrum(density):
+    with pytest.raises(ValueError):
+        buffer.fit_input_noise(np.logspace(0, 6, density.size), density)
+
+
+def test_output_noise_of_a_white_input_through_one_pole():
+    # gain 2 and one pole: the integral of 4 S / (1 + (f/fc)^2) up to 10 MHz
+    parameters = BufferParameters(
+        gm1=1e-3, gm2=1.0, gm3=1.0, gm4=1.0, gm7=1.0, i_tail=1e-4, i_driver=1e-3,
+        c_xa=1e-18, c_ya=1e-18, c_v1=1e-18, c_g=1e-18, c_out=1e-18, ca=1e-12, cs=1e-12,
+        cm=0.0, f=0.5, g_out=1e-9, g_v1=1e-12)
+    corner = parameters.gm1 * parameters.f / (2 * math.pi * (parameters.ca + parameters.cs))
+    rms, _, _ = buffer.output_noise(parameters, buffer.input_density(1e-16, 0.0, 1.0), 0.0, 27.0,
+                                    points=4000)
+    expected = math.sqrt(4 * 1e-16 * corner * math.atan(10e6 / corner))
+    assert rms == pytest.approx(expected, rel=0.02)
