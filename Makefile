@@ -21,7 +21,7 @@ CROSS_CORNERS := tt slow slow_cold fast \
 CROSS_BENCHES := ladder_step linearity headroom_op open_loop feedback_ac \
                  loop_gain settle_fast settle_low_power register_step
 
-.PHONY: all setup netlist layout test tt review crossings plots model-records clean
+.PHONY: all setup netlist layout test tt review crossings plots datasheet model-records clean
 .DELETE_ON_ERROR:
 
 all: netlist layout
@@ -124,6 +124,17 @@ plots: $(PLOTS)
 
 $(PLOTS): doc/%.png: doc/plot_curves.py $(PLOT_OUT)/spec/values.csv
 	$(PYTHON) doc/plot_curves.py $(PLOT_OUT) $* $@
+
+#------------------------------------------------------------------------------
+# Datasheet result tables
+#------------------------------------------------------------------------------
+
+DATASHEET_RUN ?= build/signoff/$(notdir $(basename $(CONFIG)))
+
+# The tables name the run they come from, so the label must be given
+datasheet: doc/datasheet_results.py
+	@test -n "$(RUN_LABEL)" || { echo "RUN_LABEL must name the sign-off run"; exit 1; }
+	$(PYTHON) doc/datasheet_results.py $(DATASHEET_RUN) --label "$(RUN_LABEL)" -o doc/datasheet_results.rst
 
 #------------------------------------------------------------------------------
 # Model records

@@ -52,7 +52,7 @@ The findings, their severity and their fixes are listed in the table below.
      - high
      - Rf and Rg of narrow res_high_po units, Cf sized from an AC run against
        every capacitance at FB.
-     - Bench ``feedback_ac`` at tt, slow and fast (|f| within 2% of 0.5,
+     - Bench ``feedback_ac`` at tt, slow and fast (\|f\| within 2% of 0.5,
        phase within 3 degrees up to 30 MHz), then ``loop_gain`` and
        ``settle_fast`` at slow.
    * - R3
@@ -97,8 +97,8 @@ The findings, their severity and their fixes are listed in the table below.
      - medium
      - The settling budget counts the distributed ladder, and the model uses
        it.
-     - Bench ``ladder_step`` at slow. The model's ladder term against it is
-       open until the model exists.
+     - Bench ``ladder_step`` at slow, and the model's ladder step at every
+       corner.
    * - R8
      - Planted faults rerun their rows at every corner, and a fault aimed at
        ``linearity_mc`` would add 12.5 minutes to CI.
@@ -136,7 +136,8 @@ The findings, their severity and their fixes are listed in the table below.
      - Each pass writes and simulates a trial netlist, with the measured gm3,
        the folding and cascode node capacitances and the corner's capacitor
        values in the pole solve.
-     - Open. It comes with the error and noise model.
+     - ``make design/hybrid_design.txt``, its comparison tables, and
+       ``tests/test_hybrid_design.py``.
    * - R13
      - A full-scale step loaded together with a mode change is never judged,
        while VBP recovers with a time constant of 20 to 50 ns.
@@ -226,13 +227,17 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        ``linearity_mc`` print the mode and the output level beside each
        figure.
    * - R7
-     - Partly covered. Review run ``ladder_step`` at slow: the ladder's time
+     - Covered. Review run ``ladder_step`` at slow: the ladder's time
        constant is 3.7 ns, and LADDER settles to 0.8 mV in 36.5 ns, loaded by
-       wl_buffer with the extracted core. The model's ladder term is open
-       until the model exists.
+       wl_buffer with the extracted core. The model drives its buffer with a
+       transient of the register and wl_ladder, LADDER loaded by the buffer's
+       input capacitance, which settles to 0.8 mV in 31.5 ns at slow and
+       23.0 ns at tt (sign-off run ``model``). The 5 ns between the two is the
+       kick of the buffer's input, which the model leaves out.
    * - R8
-     - Covered. The faults check of the sign-off run took 74 s for its one
-       fault, which is aimed at ``linearity``, and that of
+     - Covered. The faults check of the sign-off run of commit 59f2ce2 took
+       102 s for its three faults, which are aimed at ``linearity``, at the
+       model's yield at slow_cold alone and at the Icarus bench, and that of
        ``signoff/wl_ota.toml`` 10 s for the layout fault, which is aimed at
        LVS.
    * - R9
@@ -248,7 +253,15 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
      - Covered. ``tests/test_top_post.py`` gives ``codes_wrong`` = 1 for the
        case whose reset level is code 255.
    * - R12
-     - Open, with the error and noise model (``signoff/pending``).
+     - Covered. ``make design/hybrid_design.txt`` resizes and simulates a
+       trial wl_ota each pass and stopped after three passes, with CB at
+       209.1, 132.8, 140.5 and 139.2 fF (the last move under 5%). Its tables
+       compare each width with wl_ota and give the reason for each
+       difference (M1 and M4 are drawn wider than the loop needs, for offset,
+       flicker noise and output headroom). Its node model predicts 28.3 ns of
+       linear settling for wl_ota at tt and 27.0 ns at slow, against 39.2 and
+       47.2 ns in ``settle_fast``, which adds slewing and the divider's
+       frequency response that the script leaves out.
    * - R13
      - Covered. Sign-off run ``top``: 0 codes wrong at every corner. The step
        0 to 255 with FAST 0 to 1 settles in 92 to 126 ns and the step 255 to

@@ -108,7 +108,7 @@ off once VBN is up, which cuts the power-up time by a factor of 2 to 2.6.
 ----------------------------------------------
 
 In ``feedback_ac`` with the extracted core at the fourteen corners of the
-crossings, |f| at 30 MHz fell to 0.478 to 0.494, because the extracted wiring
+crossings, \|f\| at 30 MHz fell to 0.478 to 0.494, because the extracted wiring
 and the pair added capacitance at FB. Cf was widened from 6.35 to 6.7 um,
 which brings every locked corner within 1.4%. Cf is a MIM and the capacitance
 it balances is mostly gate and poly, so the cap corners spread the error by

@@ -1,0 +1,314 @@
+.. ============================================================================
+.. datasheet.rst  datasheet of the wicker-ladder column DAC
+.. ============================================================================
+
+======================================
+wicker-ladder 8-bit column DAC, SKY130
+======================================
+
+1 Description
+=============
+
+wicker-ladder is an 8-bit voltage-output DAC for the column readout of a CMOS
+image sensor on SKY130. It sets the column ADC reference and injects test
+levels into a 4 pF column line. A code register drives a voltage-mode R-2R
+ladder of res_high_po units between VREFL and VREFH through nfet_01v8 leg
+switches, each driven by two sky130_fd_sc_hd inverters. A two-stage buffer
+drives the line in a non-inverting gain of two. Its first stage is a
+PMOS-input folded cascode with a low-voltage cascode mirror, its second stage
+a class-A common-source stage, and it is compensated by hybrid cascode
+compensation: two equal MIM capacitors run to OUT, Ca from the signal-side
+folding node and Cs from the mirror-side cascode node. The FAST input selects
+the fast mode for per-row updates or the low-power mode, in which every bias
+current is a quarter of its fast-mode value, for slow calibration levels.
+
+The output is
+
+.. math::
+
+   V_{OUT} = 2 \left( V_{REFL} + (V_{REFH} - V_{REFL}) \frac{CODE}{256} \right)
+           = 0.4\,\mathrm{V} + CODE \times 3.125\,\mathrm{mV}
+
+with the references at 0.2 and 0.6 V.
+
+The block diagram is shown below.
+
+::
+
+    CODE[7:0] FAST LOAD CLK RST_N
+           |
+    +-------------+  D[7:0]  +-----------------+  LADDER   +--------------------+
+    | wl_code_reg |--------->| wl_ladder       |---------->| wl_buffer          |--> OUT
+    | 9 flops     |          | drivers, nfet   | 0.2-0.6 V | wl_bias, wl_ota,   |   4 pF
+    +-------------+          | switches, R-2R  |           | wl_feedback (x2)   |
+           |  FASTQ          +-----------------+           +--------------------+
+           +------------------------------------------------------^     ^
+                              VREFH, VREFL                           IBIAS 20 uA
+
+The blocks are listed in the table below. Each is one hand-written SPICE
+subcircuit, except the register, which is SystemVerilog synthesised to
+sky130_fd_sc_hd cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - wl_code_reg
+     - Eight code flops and the mode flop, asynchronous reset
+   * - wl_ladder
+     - R-2R ladder of 25 res_high_po units (2.85 x 151 um, 17.4 kohm at
+       tt), a VREFH and a VREFL switch for each bit (150 and 45 um wide) with
+       their inverter drivers, and a 2R termination to VREFL through an
+       always-on switch
+   * - wl_bias
+     - 20 uA reference diode, the mode-switched master mirror (ratio 4), the
+       cascode bias levels VBPC and VBNC with their decoupling, and a start-up
+       circuit
+   * - wl_ota
+     - Folded-cascode first stage (lvt input pair, 2 x 96 um), class-A
+       second stage, Ca = Cs = 0.69 pF, drawn and extracted
+   * - wl_feedback
+     - Rf and Rg of eight 5 kohm res_high_po units each, and Cf across Rf
+   * - wl_buffer, wl_dac
+     - Buffer and top cell, which connect the blocks above
+
+2 Ports
+=======
+
+The top cell wl_dac has the ports below. Digital inputs are 1.8 V CMOS
+levels referred to VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, ground
+   * - VREFH, VREFL
+     - analog in
+     - 0.6 V and 0.2 V references, each through 10 ohm at the source
+   * - IBIAS
+     - analog in
+     - 20 uA sunk into an NMOS diode
+   * - CLK
+     - in
+     - Register clock, at most 100 MHz
+   * - RST_N
+     - in
+     - Asynchronous reset, active low: code 0 and the low-power mode
+   * - LOAD
+     - in
+     - CODE and FAST are taken at the rising CLK edge while LOAD is high
+   * - CODE[7:0]
+     - in
+     - DAC code
+   * - FAST
+     - in
+     - 1 selects the fast mode
+   * - OUT
+     - analog out
+     - 0.4 to 1.2 V into 4 pF
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet holds under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - power counts VDD only
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - VREFH, VREFL
+     - 0.6 V, 0.2 V
+     - each through 10 ohm
+   * - Bias current IBIAS
+     - 20 uA
+     -
+   * - Load at OUT
+     - 4 pF
+     - column line
+   * - Output range
+     - 0.4 to 1.2 V
+     - LSB 3.125 mV
+
+The corners at which the design is signed off are given in the table below.
+Passives high and low are the kit's resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - fast
+     - ff
+     - 1.98 V
+     - -20 C
+     - low
+
+4 Register
+==========
+
+The register takes CODE and FAST at the rising CLK edge while LOAD is high
+and holds them otherwise. Its function is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - RST_N
+     - LOAD
+     - CLK
+     - D[7:0]
+     - FASTQ
+   * - 0
+     - x
+     - x
+     - 0
+     - 0 (low-power mode)
+   * - 1
+     - 1
+     - rising edge
+     - CODE
+     - FAST
+   * - 1
+     - 0
+     - rising edge
+     - held
+     - held
+
+The mode changes only through a load, so a change of FAST alone does nothing.
+RST_N must be held low while VDD ramps up, because the flops have no
+power-on reset of their own.
+
+After power-up the bias block starts through its own start-up branch, and
+OUT settles at code 0 (0.4 V) in the low-power mode. A mode change moves
+every bias current by a factor of four, so a code loaded together with a mode
+change settles more slowly than a step within one mode. The step into the
+low-power mode is the slower of the two, because it settles at low-power
+currents. Section 6 gives both cases at each corner.
+
+.. include:: datasheet_results.rst
+
+9 Typical curves
+================
+
+The curves below come from ``make plots`` (``doc/plot_curves.py``), which runs
+the benches at tt with the extracted core. Their titles name the bench.
+
+.. figure:: transfer.png
+   :width: 80%
+
+   Transfer and endpoint INL and DNL, 256-code DC sweep, fast mode, tt.
+
+.. figure:: settling.png
+   :width: 80%
+
+   Full-scale steps 0 to 255 and back in both modes, 4 pF, tt. The lower
+   panels show the error against the final level with the 1.6 mV band.
+
+.. figure:: loop_gain.png
+   :width: 80%
+
+   Loop gain with the divider and 4 pF, both modes, codes 0 and 255, tt.
+
+.. figure:: noise.png
+   :width: 80%
+
+   Output noise density, both modes, codes 0, 128 and 255, tt, from .noise.
+
+The model's DNL and INL histograms of 100,000 samples and its noise density
+at each corner are in ``doc/model_records.rst``, made by ``make
+model-records``.
+
+.. figure:: model_linearity.png
+   :width: 80%
+
+   Worst DNL and INL per sample of the model's Monte Carlo, all corners.
+
+10 Layout of the buffer core
+============================
+
+wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 72.1 x 71.5 um. The
+input pair is laid out A B B A by groups of four 12 um fingers with a dummy at
+each end. The NMOS folding sinks M6A and M6B are interdigitated A B B A
+twice, the mirror M7A and M7B B A A B, and Ca and Cs are equal 18.4 um
+cap_mim_m3_1 plates in a band of their own. The configuration
+``signoff/wl_ota.toml`` passes Magic's and the kit's KLayout DRC with no
+error and matches the schematic in netgen. The extracted netlist (capacitance
+only) is simulated for every figure marked extracted.
+
+.. figure:: wl_ota_layout.png
+   :width: 60%
+
+   Layout of wl_ota.
+
+11 Verification and open items
+==============================
+
+Every figure above comes from ngspice with the kit's combined device models,
+the register from its synthesised kit-cell netlist, and every passive from the
+kit. ngspice has no periodic noise analysis, so every noise figure is an
+estimate from .noise.
+
+The sign-off run also plants four faults, each a slip a designer could make,
+and each must fail its row. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Slip
+     - Row that fails
+   * - ladder_swapped_bits
+     - D5 and D6 cross at the bit drivers
+     - monotonic
+   * - ladder_msb_switch_narrow
+     - bit-7 VREFH switch 15 um wide instead of 150 um
+     - model_mismatch_yield (model)
+   * - code_reg_mode_without_load
+     - FASTQ taken at every clock edge, without LOAD
+     - logic_failures
+   * - pair_finger_on_inn
+     - one INP finger of the input pair strapped to INN in the layout
+     - LVS of ``signoff/wl_ota.toml``
+
+The divider's own design rule, a feedback factor within 2% of 0.5 up to
+30 MHz, misses at four corner crossings with the extracted core (2.1 to
+2.8%), while every locked corner stays within 1.4%. The item stays open in
+``signoff/pending`` with its figures. The crossings of the corners are given
+in ``doc/crossings.rst``.

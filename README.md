@@ -24,12 +24,14 @@ at a quarter of every bias current, for slow calibration levels.
 
 ## 1 Results
 
-The table below gives the worst figure of each locked row over its corners,
-from one `signoff run signoff/wicker_ladder.toml` of this tree. The buffer
-core wl_ota is simulated as extracted from its drawn layout (Magic,
-capacitance only). The register, ladder, bias block and divider are
+The datasheet, `doc/datasheet.rst`, gives every figure at each corner with
+its source, the ports, the register's function and timing, the model and the
+main curves. The table below gives the worst figure of each locked row over
+its corners, from the same `signoff run signoff/wicker_ladder.toml` of this
+tree. The buffer core wl_ota is simulated as extracted from its drawn layout
+(Magic, capacitance only). The register, ladder, bias block and divider are
 simulated from their SPICE netlists (transistors, kit passives, junction
-areas and estimated wire loads). The model is not built yet.
+areas and estimated wire loads).
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
@@ -48,25 +50,20 @@ areas and estimated wire loads). The model is not built yet.
 | Output noise 1 Hz to 10 MHz, from .noise | at most 300 uV | 280 uV | slow | met, extracted core (estimate) |
 | Codes wrong through the register, tt | 0 | 0 | tt | met, extracted core |
 | Codes wrong through the register, every corner | 0 | 0 | every corner | met, extracted core |
-| Model against extracted settling | at most 15% | not measured | | open |
-| Register bench failures and reset unknowns | 0 | not measured | | open |
-| Register flow slack and violations | at least 0 ns, 0 | not measured | | open |
+| Model against extracted fast settling | at most 15% | 13.0% | slow | met, model against extracted core |
+| Register bench failures | 0 | 0 | Icarus | met |
+| Register outputs unknown after reset | 0 | 0 | Icarus, kit-cell netlist | met |
+| Register setup slack, 10 ns clock | at least 0 ns | 6.21 ns | slow Liberty | met, routed |
+| Register hold slack | at least 0 ns | 0.305 ns | fast Liberty | met, routed |
+| Register routing and antenna violations | 0 | 0 | routed | met |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, passives high),
 slow_cold (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, -20 C,
 passives low). Open items, with their reasons, are listed in
 `signoff/pending`, which CI prints.
 
-The same run gives the figures below, which no locked row holds. The top
-bench loads a full-scale step together with each mode change, and starts
-from a 100 ns VDD ramp with RST_N low.
-
-| Figure | tt | slow | slow_cold | fast |
-|---|---|---|---|---|
-| Power-up, VDD at 90% to OUT within 1.6 mV of code 0 (ns) | 285 | 361 | 307 | 232 |
-| 0 to 255 with FAST 0 to 1, settling to 1.6 mV (ns) | 106 | 126 | 121 | 92 |
-| 255 to 0 with FAST 1 to 0, settling to 1.6 mV (ns) | 185 | 220 | 174 | 159 |
-| Gain margin, worst of modes and codes (dB) | 20.0 | 20.2 | 20.0 | 19.7 |
+The model's own rows and figures, the power-up and mode-change figures of the
+top bench and the register's figures are in sections 5 to 8 of the datasheet.
 
 The drawn core has its own configuration, `signoff/wl_ota.toml`, whose one
 `signoff run` passes Magic's and the kit's KLayout DRC with no error, matches
@@ -93,6 +90,9 @@ Longer runs, which CI does not make, are listed below.
 |---|---|
 | `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points and the design script), from `review/crossings.toml` |
 | `make crossings` | nine block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (110 to 175 CPU minutes, `CROSS_JOBS` runs at a time) |
+| `make plots` | the benches at tt that the datasheet's curves read, and the curves in `doc/` |
+| `make model-records` | the model bench at the four corners and its long records (100,000 Monte Carlo samples a corner and the noise density) in `doc/model_records.rst` |
+| `make datasheet RUN_LABEL="..."` | the datasheet's result tables, `doc/datasheet_results.rst`, from the last `signoff run` in `build/signoff/wicker_ladder`, named by RUN_LABEL |
 | `make doc/wl_ota_layout.png` | the picture of the drawn core |
 
 `signoff sim signoff/wicker_ladder.toml BENCH --corner CORNER` runs one bench
@@ -101,7 +101,8 @@ review benches `ota_op` and `headroom_op` read devices by name, so they run
 from `review/crossings.toml` with `--schematic`.
 
 The project needs the SKY130 kit under `PDK_ROOT`, ngspice, yosys with
-read_slang, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`, or
+read_slang, Icarus Verilog, the stock OpenROAD flow under `FLOW_HOME` with
+openroad, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`, or
 the `klayout` package of `requirements.txt`), and the sign-off command
 `signoff`, which is a tool that the project needs and does not contain. The
 last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed
@@ -117,11 +118,11 @@ The tree is laid out by view, as below.
 | `spice/` | one hand-written subcircuit a file |
 | `layout/` | `wl_ota.py`, the klayout.db script that draws the buffer core, and its plot script |
 | `rtl/` | `wl_code_reg.sv` |
-| `flow/` | synthesis script and the netlist writer for the register |
-| `benches/` | ngspice decks, one a bench |
+| `flow/` | register synthesis, the netlist writer, and the OpenROAD flow script with its configuration and constraints |
+| `benches/` | ngspice decks, one a bench, the register's Icarus testbenches and their runner |
 | `design/` | `hybrid_design.py` and the sizing table it writes |
-| `model/` | measurement code of the benches |
+| `model/` | the error and noise model and the measurement code of the benches |
 | `signoff/` | configurations of the DAC and the drawn core, locked limits and the open items |
-| `review/` | configuration of the review benches and corner crossings, and the crossings table generator |
+| `review/` | configurations of the review benches, corner crossings and design-script trials, and the crossings table generator |
 | `tests/` | pytest tests, `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, failure log, crossings table and the layout picture |
+| `doc/` | datasheet, design review table, failure log, crossings table, model records, curves and their generators |
