@@ -94,17 +94,42 @@ def test_clean_netlist(tmp_path):
     assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
 
 
+def netlist_variant(tmp_path, name, change):
+    """The clean netlist with one change, written beside the run."""
+    text = (CASES / "logic_netlist.v").read_text()
+    path = tmp_path / name
+    path.write_text(change(text))
+    return path
+
+
+def without_mode_reset(text):
+    """The mode flop (its Q is FASTQ) with its reset pin tied high."""
+    head, flop = text.split(".Q(FASTQ),", 1)
+    flop = flop.replace(".RESET_B(RST_N)", ".RESET_B(1'b1)", 1)
+    if flop == text.split(".Q(FASTQ),", 1)[1]:
+        raise AssertionError("the clean netlist has no reset on the mode flop")
+    return head + ".Q(FASTQ)," + flop
+
+
 def test_netlist_without_mode_reset(tmp_path):
-    result = run(tmp_path, "--netlist", str(CASES / "logic_netlist_no_reset.v"))
+    netlist = netlist_variant(tmp_path, "no_reset.v", without_mode_reset)
+    result = run(tmp_path, "--netlist", str(netlist))
     assert result.returncode == 0, result.stderr
     figures = figures_of(result)
     assert figures["unknown_outputs"] == 1
     assert figures["failures"] > 0
 
 
-@pytest.mark.parametrize("netlist", ["logic_netlist_garbled.v", "logic_netlist_missing.v"])
-def test_bad_netlist_fails(tmp_path, netlist):
-    result = run(tmp_path, "--netlist", str(CASES / netlist))
+def test_cut_short_netlist_fails(tmp_path):
+    netlist = netlist_variant(tmp_path, "garbled.v", lambda text: text[:text.index("_16_") + 4])
+    result = run(tmp_path, "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert figures_of(result) == {}
+    assert "=" not in result.stdout + result.stderr
+
+
+def test_missing_netlist_fails(tmp_path):
+    result = run(tmp_path, "--netlist", str(CASES / "logic_netlist_missing.v"))
     assert result.returncode != 0
     assert figures_of(result) == {}
     assert "=" not in result.stdout + result.stderr
