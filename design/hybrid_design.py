@@ -62,7 +62,7 @@ CORNERS          = ("tt", "slow")
 
 # settle_fast of the extracted core, typed in from the sign-off run
 SETTLE_FAST_RUN  = "signoff sim signoff/wicker_ladder.toml settle_fast --corner tt,slow"
-SETTLE_FAST_NS   = {"tt": 37.1, "slow": 51.2}
+SETTLE_FAST_NS   = {"tt": 39.2, "slow": 47.2}
 
 # Sized devices: gm and current names of ota_op, and their wl_ota instances
 SIZED = {

@@ -70,8 +70,7 @@ sky130_fd_sc_hd cells.
      - Folded-cascode first stage (lvt input pair, 2 x 96 um), class-A
        second stage, Ca = Cs = 0.69 pF, drawn and extracted
    * - wl_feedback
-     - Rf and Rg of eight 5 kohm res_high_po units each, with MIMs Cf
-       across Rf and Cg across Rg
+     - Rf and Rg of eight 5 kohm res_high_po units each, and Cf across Rf
    * - wl_buffer, wl_dac
      - Buffer and top cell, which connect the blocks above
 
@@ -308,6 +307,9 @@ and each must fail its row. They are listed in the table below.
      - one INP finger of the input pair strapped to INN in the layout
      - LVS of ``signoff/wl_ota.toml``
 
-The crossings of the corners (slow and cold, fast and hot at low supply,
-passives against transistors) are given in ``doc/crossings.rst``. No item is
-open in ``signoff/pending``.
+The divider's own design rule, a feedback factor within 2% of 0.5 up to
+30 MHz, misses at four corner crossings with the extracted core (2.1 to
+2.8%), while every locked corner stays within 1.4%. A MIM across Rg met the
+rule but slowed fast settling at slow by 4 ns, so the item stays open in
+``signoff/pending`` with its figures and its three recorded attempts. The
+crossings of the corners are given in ``doc/crossings.rst``.

@@ -198,10 +198,17 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        ``settle_fast`` gives 39.2 ns at tt and 47.2 ns at slow. The script is
        compared with a step of wl_buffer, not with an AC run.
    * - R2
-     - Covered. Review run ``feedback_ac`` with the extracted core at the four
-       locked corners and ten crossings, worst up to 30 MHz: 1.82% and 0.68
-       degrees (ss, 1.62 V, 85 C, passives low), after a MIM Cg was added
-       across Rg and Cf was resized with it (failure note 1.12).
+     - Covered at the locked corners. Review run ``feedback_ac`` with the
+       extracted core, worst up to 30 MHz: 1.04% and 0.90 degrees (tt),
+       1.19% and 0.89 degrees (slow), 1.17% and 1.44 degrees (fast), after
+       Cf was resized for the drawn core. With the extracted core the 2% rule
+       misses at four crossings (2.11 to 2.80%), which are listed with their
+       figures and three recorded attempts in ``signoff/pending``, and the
+       phase stays within 3 degrees. A MIM across Rg met the rule at every
+       crossing but slowed fast settling (failure note 1.12), so it was
+       dropped.
+       The crossings run, on the schematic, misses at slow and slow_cold too,
+       because Cf is sized for the drawn core.
        Sign-off run: phase margin at least 69.9 degrees, fast settling at
        most 47.4 ns.
    * - R3

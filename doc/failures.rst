@@ -112,17 +112,18 @@ crossings, \|f\| at 30 MHz fell to 0.478 to 0.494, because the extracted wiring
 and the pair added capacitance at FB. Cf was widened from 6.35 to 6.7 um,
 which brings every locked corner within 1.4%. Cf is a MIM and the capacitance
 it balances is mostly gate and poly, so the cap corners spread the error by
-about 2.5% whatever the value of Cf, and four crossings still missed 2%
-(2.11 to 2.80%).
+about 2.5% whatever the value of Cf.
 
-A MIM Cg from FB to VSS now takes most of the FB capacitance, so the
-capacitive ratio follows the cap corner. Three sizes were run in
-``feedback_ac`` with the extracted core. Cf of 6.7 um alone gave 2.80% worst
-(fs, 1.62 V, 85 C). Cf 10.5 um with Cg 8 um gave 2.61% (ss, 1.62 V, 85 C,
-passives low). Cf 14 um with Cg 12.2 um gives 1.82% worst over all fourteen
-corners, with the phase within 0.7 degrees. The larger divider capacitance
-adds about 200 fF at OUT, and the fast-mode rise at slow went from 47.2 to
-51.2 ns.
+Two more tries added a MIM Cg from FB to VSS, so that the capacitive ratio
+follows the cap corner, and ran ``feedback_ac`` with the extracted core. Cf
+10.5 um with Cg 8 um still gave 2.61% (ss, 1.62 V, 85 C, passives low). Cf
+14 um with Cg 12.2 um gave 1.82% worst over all fourteen corners, but the
+divider's own time constant grew from about 4 to 16 ns, so the remaining
+ratio error settles as a slow tail. The fast-mode rise at slow went from 47.2
+to 51.2 ns with the extracted core, and on the schematic core of the
+crossings from 46.9 to 65.1 ns (67.7 ns at ff, 1.98 V, -20 C, passives
+high, where the schematic's ratio is 2.1% off). Both tries were dropped, and
+Cf stays at 6.7 um with the rule listed as missed.
 
 1.13 Slow tail after the full-scale rise
 ----------------------------------------

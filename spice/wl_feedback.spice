@@ -33,16 +33,11 @@ XRG7  G6   G7   VSS  sky130_fd_pr__res_high_po w=1.41 l=20.47
 XRG8  G7   VSS  VSS  sky130_fd_pr__res_high_po w=1.41 l=20.47
 
 *------------------------------------------------------------------------------
-* Cf across Rf, Cg across Rg
+* Cf across Rf
 *------------------------------------------------------------------------------
 
-* The divider is made capacitive above a few MHz by two MIMs, so its ratio
-* tracks the cap corner. A Cf that only balanced the pair's gate and the poly
-* capacitance at FB left a 2.8% error at 30 MHz on some crossings.
-* Cf: 400 fF, large against the 94 fF of gate, poly and wiring at FB
-XCF   OUT  FB   sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* Cg: Cf less the 94 fF already at FB, set from feedback_ac
-XCG   FB   VSS  sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+* Cf: balances the pair input and poly capacitance at FB, set from feedback_ac
+XCF   OUT  FB   sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
 *------------------------------------------------------------------------------
 * Wire estimates
