@@ -10,7 +10,7 @@ import numpy as np
 
 from model.buffer import BufferParameters
 from model.ladder import Branch, Ladder, Switch
-from model.spice import Run, SpiceError, mismatch_header, need, run_deck, subcircuit
+from model.spice import Run, SpiceError, mismatch_header, need, parse_value, run_deck, subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ("wl_buffer", "wl_dac")
@@ -371,7 +371,7 @@ def node_capacitance(found, values):
         elif role == "wire":
             for device in devices:
                 a, b = (node.lower() for node in device.nodes)
-                farads = parse_capacitance(device)
+                farads = parse_value(device.params["value"])
                 pair = frozenset((a, b))
                 if pair in pair_to_coupling:
                     coupling[pair_to_coupling[pair]] += farads
@@ -381,10 +381,6 @@ def node_capacitance(found, values):
                         nodes[node] += farads
     return nodes, coupling
 
-
-def parse_capacitance(device):
-    from model.spice import parse_value
-    return parse_value(device.params["value"])
 
 
 def read_buffer(corner, header, netlist, circuits, folder, fast, level, noise=False):

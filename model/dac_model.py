@@ -3,11 +3,8 @@
 #==============================================================================
 
 import json
-import math
 import os
 import sys
-from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 

@@ -27,8 +27,9 @@ at a quarter of every bias current, for slow calibration levels.
 The datasheet, `doc/datasheet.rst`, gives every figure at each corner with
 its source, the ports, the register's function and timing, the model and the
 main curves. The table below gives the worst figure of each locked row over
-its corners, from the same `signoff run signoff/wicker_ladder.toml` of this
-tree. The buffer core wl_ota is simulated as extracted from its drawn layout
+its corners, from the same run: the CI run (`.ci/run`, whose `signoff run
+signoff/wicker_ladder.toml` ended SIGNOFF PASS) of commit ffcd999 in a clean
+clone, whose circuits and benches this tree keeps unchanged. The buffer core wl_ota is simulated as extracted from its drawn layout
 (Magic, capacitance only). The register, ladder, bias block and divider are
 simulated from their SPICE netlists (transistors, kit passives, junction
 areas and estimated wire loads).
