@@ -309,7 +309,8 @@ and each must fail its row. They are listed in the table below.
 
 The divider's own design rule, a feedback factor within 2% of 0.5 up to
 30 MHz, misses at four corner crossings with the extracted core (2.1 to
-2.8%), while every locked corner stays within 1.4%. A MIM across Rg met the
-rule but slowed fast settling at slow by 4 ns, so the item stays open in
+2.8%, review bench ``feedback_ac``), while every locked corner stays within
+1.4%. A MIM across Rg met the rule but slowed fast settling at slow by 4 ns
+(``settle_fast``, extracted core), so the item stays open in
 ``signoff/pending`` with its figures and its three recorded attempts. The
 crossings of the corners are given in ``doc/crossings.rst``.

@@ -286,6 +286,16 @@ simulated the extracted core while its rows still read "on the schematic".
 The crossings run with ``--schematic`` throughout, and the generator refuses
 any run whose cells are marked extracted.
 
+4.9 Datasheet table took the last value of a row
+------------------------------------------------
+
+A bench that prints a figure once a mode or code leaves several values of its
+row at one corner in the sign-off run's values. The first datasheet table kept
+the last one, so it gave 70.3 degrees of fast-mode phase margin at fast, where
+the sign-off run (commit 59f2ce2) judged 69.9 degrees at code 0. The generator
+now shows the value that the row's limit judges, the lowest against a minimum
+and the highest against a maximum, and refuses a reported row with two values.
+
 5 Buffer core layout
 ====================
 
@@ -335,7 +345,8 @@ cover a band of two rows along the upper edge of each plate, which leaves
 ------------------------------------------------------
 
 The first large-signal model took the cascodes and the mirror as linear
-transconductances. In a rising full-scale step V1 then fell 0.47 V in fast
+transconductances. In the bench ``model`` at tt (extracted core), compared with
+a transient of wl_buffer, V1 fell 0.47 V in fast
 mode and 2 V in low-power mode, where the transistors hold it within 0.17 V,
 and the model overshot by 53 mV and 100 mV. Its low-power settling came out at
 203 ns against 116 ns at tt. M2A, M3A and M7 are now square-law devices that
@@ -347,7 +358,7 @@ stop at zero current, and M2A and M3A enter triode as V1 nears XA or YA.
 With its conductances taken at the final output level but its states starting
 at zero, the model subtracted the divider and output conductance current of the
 whole swing (about 30 uA) while slewing, and the rising step came out 26%
-slower than the transistors'. Each step now starts from the model's own DC
+slower than the transistors' in the bench ``model`` at tt (extracted core). Each step now starts from the model's own DC
 solution at the starting input, about the operating point of its end level.
 M4 follows an EKV-style law fitted to its gm/Id, because a square law cut it
 off 20 mV too early.
@@ -359,13 +370,13 @@ ngspice gives the intrinsic cdd and css of a device's physical drain and source,
 but the junction and overlap terms in the netlist's terminal order. Magic
 writes about half of the fingers the other way round, so the 2 um long M6
 fingers put their source capacitance on XA, which came out at 458 fF against
-198 fF. The intrinsic terms now go to the node that each device's role makes
+198 fF in the bench ``model`` at tt (extracted core). The intrinsic terms now go to the node that each device's role makes
 its physical source.
 
 6.4 Buffer offset run too slow
 ------------------------------
 
-One operating point of 64 mismatch copies of the buffer in a deck took 7
-minutes (eight copies took 32 s, one copy 1.7 s), because the copies share
+In the bench ``model`` at tt, one operating point of 64 mismatch copies of the
+buffer in a deck took 7 minutes (eight copies took 32 s, one copy 1.7 s), because the copies share
 gmin stepping on one large matrix. The offset spread now comes from 32 runs of
 one copy each, with seeds 1 to 32, two at a time.

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import linearity_post, settle_post
+from model import ladder, linearity_post, settle_post
 from model.linearity_post import SweepError
 from model.waveform import WaveformError, decode_loads, hold_ends, read_wrdata
 
@@ -116,16 +116,12 @@ def read_table(path, names):
 #------------------------------------------------------------------------------
 
 def linearity(levels):
-    """Endpoint-corrected DNL and INL in LSB, defined as in linearity_post."""
+    """Endpoint-corrected DNL and INL in LSB, as the linearity bench defines them."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (linearity_post.CODES,):
         raise PlotError(f"expected {linearity_post.CODES} levels, got shape {levels.shape}")
-    lsb = (levels[-1] - levels[0]) / (linearity_post.CODES - 1)
-    if lsb <= 0:
-        lsb = LSB_V
-    dnl = np.diff(levels) / lsb - 1.0
-    inl = (levels - levels[0]) / lsb - np.arange(linearity_post.CODES)
-    return dnl, inl
+    figures = ladder.linearity(levels, lsb_v=LSB_V)
+    return figures["dnl"][0], figures["inl"][0]
 
 
 def step_traces(columns, fast, span=SPAN, lead=LEAD):

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from model import blocks, buffer, ladder
-from model.settle_post import BAND, SETTLED_SHARE, entry_time, steps
+from model.settle_post import BAND, SETTLED_SHARE, STEP_TOLERANCE, entry_time, steps
 from model.spice import Run, SpiceError, read_subcircuits, signoff_paths
 from model.waveform import WaveformError, decode_loads, hold_ends, read_wrdata
 
@@ -74,7 +74,7 @@ def model_steps(parameters, wave, window):
         if seconds > SETTLED_SHARE * (stop - load.time):
             raise ModelError(f"the model does not settle within the hold from {load.time:.4g} s")
         expected = (load.code - previous.code) * ladder.LSB_V
-        if abs(out[-1] - out[0] - expected) > 0.05 * abs(expected):
+        if abs(out[-1] - out[0] - expected) > STEP_TOLERANCE * abs(expected):
             raise ModelError(f"the model moves {out[-1] - out[0]:.4g} V on the step from code "
                              f"{previous.code} to {load.code}, against {expected:.4g} V")
         found.append((direction, seconds))

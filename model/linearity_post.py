@@ -10,12 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-CODES       = 256
-ZERO_V      = 0.4         # ideal OUT at code 0
-LSB_V       = 3.125e-3    # ideal OUT step
-DNL_LIMIT   = 0.5
-INL_LIMIT   = 1.0
-SWEEP_FILE  = "linearity_out.txt"
+from model import ladder
+from model.ladder import CODES, DNL_LIMIT, INL_LIMIT, LSB_V, ZERO_V
+
+SWEEP_FILE = "linearity_out.txt"
 
 
 class SweepError(Exception):
@@ -72,28 +70,20 @@ def read_sweep(path):
 #------------------------------------------------------------------------------
 
 def analyse(levels, zero_v=ZERO_V, lsb_v=LSB_V):
+    """Figures of one sweep. A falling or flat transfer has no endpoint LSB,
+    so the ideal LSB keeps DNL and INL honest instead of mirroring the curve."""
     levels = np.asarray(levels, dtype=float)
     if levels.shape != (CODES,):
         raise SweepError(f"expected {CODES} levels, got shape {levels.shape}")
 
-    steps = np.diff(levels)
-    span = levels[-1] - levels[0]
-
-    # Endpoint LSB. A falling or flat transfer has none, so the ideal LSB is
-    # used to keep DNL and INL honest instead of mirroring the curve.
-    endpoint_lsb = span / (CODES - 1)
-    if endpoint_lsb <= 0:
-        endpoint_lsb = lsb_v
-
-    dnl = steps / endpoint_lsb - 1.0
-    inl = (levels - levels[0]) / endpoint_lsb - np.arange(CODES)
-    dnl_max = float(np.max(np.abs(dnl)))
-    inl_max = float(np.max(np.abs(inl)))
+    figures = ladder.linearity(levels, zero_v, lsb_v)
+    dnl, inl = figures["dnl"][0], figures["inl"][0]
+    dnl_max, inl_max = float(figures["dnl_max"][0]), float(figures["inl_max"][0])
 
     return {
-        "nonmonotonic_steps": int(np.count_nonzero(steps <= 0)),
-        "offset_lsb":         (levels[0] - zero_v) / lsb_v,
-        "gain_error_lsb":     span / lsb_v - (CODES - 1),
+        "nonmonotonic_steps": int(figures["nonmonotonic"][0]),
+        "offset_lsb":         float(figures["offset_lsb"][0]),
+        "gain_error_lsb":     float(figures["gain_error_lsb"][0]),
         "dnl_max_lsb":        dnl_max,
         "inl_max_lsb":        inl_max,
         "dnl_127_128_lsb":    float(dnl[127]),
