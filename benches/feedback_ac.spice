@@ -11,6 +11,7 @@ VDD   VDD  0    {vdd}
 IB    0    IBIAS {ibias}
 VFQ   FQS  0    {vdd}
 RFQ   FQS  FASTQ 100
+VPD   PD   0    0
 
 *------------------------------------------------------------------------------
 * Divider driven at OUT, FB loaded by the biased OTA input
@@ -20,7 +21,7 @@ VOUT  OUT  0    DC 0.4 AC 1
 XFB   OUT  FB   0 wl_feedback
 CWFB  FB   0    2f
 
-XBIAS IBIAS FASTQ VBP VBPC VBN VBNC VDD 0 wl_bias
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
 XOTA  INP FB OUTX VBP VBPC VBN VBNC VDD 0 wl_ota
 CL    OUTX 0    4p
 

@@ -17,6 +17,7 @@ RRL   VRLS  VREFL  10
 IB    0     IBIAS  {ibias}
 VFQ   FQS   0      {vdd}
 RFQ   FQS   FASTQ  100
+VPD   PD    0      0
 
 *------------------------------------------------------------------------------
 * Code inputs
@@ -44,7 +45,7 @@ RD7   S7    D7     100
 *------------------------------------------------------------------------------
 
 XLAD  D7 D6 D5 D4 D3 D2 D1 D0 VREFH VREFL LADDER VDD 0 wl_ladder
-XDUT  LADDER OUT IBIAS FASTQ VDD 0 wl_buffer
+XDUT  LADDER OUT IBIAS FASTQ PD VDD 0 wl_buffer
 CL    OUT   0      4p
 
 *------------------------------------------------------------------------------

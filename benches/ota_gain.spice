@@ -14,12 +14,13 @@ VDD   VDD  0    {vdd}
 IB    0    IBIAS {ibias}
 VFQ   FQS  0    {vdd}
 RFQ   FQS  FASTQ 100
+VPD   PD   0    0
 
 *------------------------------------------------------------------------------
 * Core loaded by its divider and the column line
 *------------------------------------------------------------------------------
 
-XBIAS IBIAS FASTQ VBP VBPC VBN VBNC VDD 0 wl_bias
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
 XDUT  INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota
 XFB   OUT FB 0 wl_feedback
 CL    OUT  0    4p

@@ -13,6 +13,7 @@ VDD   VDD  0    {vdd}
 IB    0    IBIAS {ibias}
 VFQ   FQS  0    {vdd}
 RFQ   FQS  FASTQ 100
+VPD   PD   0    0
 
 *------------------------------------------------------------------------------
 * Input at code 128 through the ladder's output resistance
@@ -21,7 +22,7 @@ RFQ   FQS  FASTQ 100
 VIN   INS  0    0.4
 RIN   INS  IN   10k
 
-XDUT  IN OUT IBIAS FASTQ VDD 0 wl_buffer
+XDUT  IN OUT IBIAS FASTQ PD VDD 0 wl_buffer
 CL    OUT  0    4p
 
 *------------------------------------------------------------------------------

@@ -46,6 +46,8 @@ Vload load_src 0 PULSE(0 {vdd} {first} {tedge} {tedge} {tclk-tedge} {fhold})
 Rload load_src LOAD 100
 Vfast fast_src 0 PWL(0 0 {first} 0 {first+tedge} {vdd} {lfirst} {vdd} {lfirst+tedge} 0)
 Rfast fast_src FAST 100
+Vpd   pd_src   0 0
+Rpd   pd_src   PD 100
 
 * code 0, 255, 0, 255
 Vcode code_src 0 PWL(0 0
@@ -66,7 +68,7 @@ Rcode0 code_src CODE0 100
 *------------------------------------------------------------------------------
 
 Xdac VDD 0 VREFH VREFL IBIAS CLK RST_N LOAD
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST OUT wl_dac
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT wl_dac
 Cload OUT 0 4p
 
 *------------------------------------------------------------------------------

@@ -50,6 +50,8 @@ Rload load_src LOAD 100
 Vfast fast_src 0 PWL(0 0 100n 0 {100n+tedge} {vdd} 110n {vdd} {110n+tedge} 0
 + 140n 0 {140n+tedge} {vdd})
 Rfast fast_src FAST 100
+Vpd   pd_src   0 0
+Rpd   pd_src   PD 100
 
 Xcode7 CODE7 reg_code_bit index=7
 Xcode6 CODE6 reg_code_bit index=6
@@ -64,7 +66,7 @@ Xcode0 CODE0 reg_code_bit index=0
 * Register under test
 *------------------------------------------------------------------------------
 
-Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST
+Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD
 + D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD VSS wl_code_reg
 
 *------------------------------------------------------------------------------

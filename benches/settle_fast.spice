@@ -39,6 +39,8 @@ Vload load_src 0 PULSE(0 {vdd} {first} {tedge} {tedge} {tclk-tedge} {hold})
 Rload load_src LOAD 100
 Vfast fast_src 0 PWL(0 0 200n 0 {200n+tedge} {mode*vdd})
 Rfast fast_src FAST 100
+Vpd   pd_src   0 0
+Rpd   pd_src   PD 100
 
 * code 0, then 255, then 0, one hold each
 Vcode code_src 0 PWL(0 0 {first+hold} 0 {first+hold+tedge} {vdd}
@@ -57,7 +59,7 @@ Rcode0 code_src CODE0 100
 *------------------------------------------------------------------------------
 
 Xdac VDD 0 VREFH VREFL IBIAS CLK RST_N LOAD
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST OUT wl_dac
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT wl_dac
 Cload OUT 0 4p
 
 *------------------------------------------------------------------------------

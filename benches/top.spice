@@ -90,6 +90,8 @@ Vload load_src 0 PULSE(0 {vdd} {first} {tedge} {tedge} {tclk-tedge} 50n)
 Rload load_src LOAD 100
 Vfast fast_src 0 PWL(0 0 {first} 0 {first+tedge} {vdd} {lfirst} {vdd} {lfirst+tedge} 0)
 Rfast fast_src FAST 100
+Vpd   pd_src   0 0
+Rpd   pd_src   PD 100
 
 Xcode7 CODE7 top_code_bit index=7
 Xcode6 CODE6 top_code_bit index=6
@@ -105,7 +107,7 @@ Xcode0 CODE0 top_code_bit index=0
 *------------------------------------------------------------------------------
 
 Xdac VDD 0 VREFH VREFL IBIAS CLK RST_N LOAD
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST OUT wl_dac
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT wl_dac
 Cload OUT 0 4p
 
 *------------------------------------------------------------------------------

@@ -10,7 +10,7 @@ import re
 import sys
 
 SUBCKT = "wl_code_reg"
-PORTS = ["CLK", "RST_N", "LOAD", "CODE[7:0]", "FAST", "D[7:0]", "FASTQ"]
+PORTS = ["CLK", "RST_N", "LOAD", "CODE[7:0]", "FAST", "PD", "D[7:0]", "FASTQ"]
 POWER = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
 

@@ -298,7 +298,7 @@ NODES = ("xa", "ya", "v1")
 def buffer_deck(corner, header, netlist, found, fast, level, noise):
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
             f"Vin IN 0 DC {level} AC 1",
-            "Xbuf IN OUT IBIAS FQ VDD 0 wl_buffer", f"Cl OUT 0 {LOAD_F}",
+            "Vpd PD 0 0", "Xbuf IN OUT IBIAS FQ PD VDD 0 wl_buffer", f"Cl OUT 0 {LOAD_F}",
             ".control", "set num_threads=1", "op",
             echo("out_v", "v(out)"), echo("fb_v", "v(xbuf.fb)")]
     body += [echo(f"node_{node}", f"v(xbuf.xota.{node})") for node in NODES]
@@ -321,7 +321,7 @@ def buffer_deck(corner, header, netlist, found, fast, level, noise):
 def divider_deck(corner, header, netlist, fast, level):
     """Open-loop DC gain with the loop closed at DC only, and the divider alone."""
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
-            "XBIAS IBIAS FQ VBP VBPC VBN VBNC VDD 0 wl_bias",
+            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
             "XOTA INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota",
             "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}",
             f"VINP INP 0 DC {level} AC 1",
@@ -446,7 +446,7 @@ def read_noise(path):
 
 def offset_deck(corner, header_text, netlist):
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Vfq FQ 0 {corner.vdd}", "Vin IN 0 0.2",
-            f"Iib 0 IB {corner.ibias}", "Xb IN O IB FQ VDD 0 wl_buffer",
+            f"Iib 0 IB {corner.ibias}", "Vpd PD 0 0", "Xb IN O IB FQ PD VDD 0 wl_buffer",
             ".control", "set num_threads=1", "op", echo("low", "v(o)"),
             "alter vin dc = 0.6", "op", echo("high", "v(o)"), ".endc"]
     return "\n".join(["model offset: one buffer, fast mode, input 0.2 and 0.6 V", header_text,
@@ -498,6 +498,7 @@ def logic_sources(vdd, first, hold, reset_end, fast=1):
         f"Vload load_src 0 PULSE(0 {vdd} {first} {EDGE} {EDGE} {CLOCK - EDGE} {hold})",
         "Rload load_src LOAD 100",
         f"Vfast fast_src 0 PWL(0 0 {reset_end} 0 {reset_end + EDGE} {fast * vdd})", "Rfast fast_src FAST 100",
+        "Vpd pd_src 0 0", "Rpd pd_src PD 100",
         f"Vcode code_src 0 {ramp}",
     ]
     lines += [f"Rcode{bit} code_src CODE{bit} 100" for bit in range(8)]
@@ -514,7 +515,7 @@ def ladder_step_deck(corner, header, netlist, input_f):
             f"Vrh rh 0 {corner.vrefh}", f"Rrh rh VREFH {REFERENCE_OHMS}",
             f"Vrl rl 0 {corner.vrefl}", f"Rrl rl VREFL {REFERENCE_OHMS}"]
     body += logic_sources(corner.vdd, first, hold, reset_end=5e-9)
-    body += ["Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST",
+    body += ["Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD",
              "+ D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD 0 wl_code_reg",
              "Xl D7 D6 D5 D4 D3 D2 D1 D0 VREFH VREFL LADDER VDD 0 wl_ladder",
              f"Cin LADDER 0 {input_f:.6g}",
@@ -534,7 +535,7 @@ def dac_step_deck(corner, header, netlist):
             f"Iib 0 IBIAS {corner.ibias}"]
     body += logic_sources(corner.vdd, first, hold, reset_end=200e-9)
     body += ["Xdac VDD 0 VREFH VREFL IBIAS CLK RST_N LOAD",
-             "+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST OUT wl_dac",
+             "+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT wl_dac",
              f"Cload OUT 0 {LOAD_F}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save OUT CLK RST_N LOAD FAST {' '.join(f'CODE{bit}' for bit in range(7, -1, -1))} VDD",

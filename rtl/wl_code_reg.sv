@@ -8,19 +8,35 @@ module wl_code_reg (
     input  logic       LOAD,
     input  logic [7:0] CODE,
     input  logic       FAST,
+    input  logic       PD,
     output logic [7:0] D,
     output logic       FASTQ
 );
 
+    logic       gated_clk;
+    logic [7:0] code_q;
+
+    // Clock gate
+    // The kit's latch-based gate is instantiated by hand, so that PD can
+    // change at any time without a short clock pulse reaching the flops.
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK  (CLK),
+        .GATE (~PD),
+        .GCLK (gated_clk)
+    );
+
     // Reset leaves code 0 in the low-power mode
-    always_ff @(posedge CLK or negedge RST_N) begin
+    always_ff @(posedge gated_clk or negedge RST_N) begin
         if (!RST_N) begin
-            D     <= 8'd0;
-            FASTQ <= 1'b0;
+            code_q <= 8'd0;
+            FASTQ  <= 1'b0;
         end else if (LOAD) begin
-            D     <= CODE;
-            FASTQ <= FAST;
+            code_q <= CODE;
+            FASTQ  <= FAST;
         end
     end
+
+    // Every leg at VREFL while powered down
+    assign D = PD ? 8'd0 : code_q;
 
 endmodule

@@ -2,7 +2,7 @@
 * wl_bias.spice  mode-switched bias mirrors and cascode levels
 *==============================================================================
 
-.subckt wl_bias IBIAS FASTQ VBP VBPC VBN VBNC VDD VSS
+.subckt wl_bias IBIAS FASTQ PD VBP VBPC VBN VBNC VDD VSS
 
 *------------------------------------------------------------------------------
 * Reference diode and master mirror

@@ -2,13 +2,13 @@
 * wl_buffer.spice  gain-of-two output buffer
 *==============================================================================
 
-.subckt wl_buffer IN OUT IBIAS FASTQ VDD VSS
+.subckt wl_buffer IN OUT IBIAS FASTQ PD VDD VSS
 
 *------------------------------------------------------------------------------
 * Bias, OTA and divider
 *------------------------------------------------------------------------------
 
-XBIAS IBIAS FASTQ VBP VBPC VBN VBNC VDD VSS wl_bias
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD VSS wl_bias
 XOTA  IN FB OUT VBP VBPC VBN VBNC VDD VSS wl_ota
 XFB   OUT FB VSS wl_feedback
 

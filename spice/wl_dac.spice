@@ -3,18 +3,18 @@
 *==============================================================================
 
 .subckt wl_dac VDD VSS VREFH VREFL IBIAS CLK RST_N LOAD
-+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST OUT
++ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT
 
 *------------------------------------------------------------------------------
 * Blocks
 *------------------------------------------------------------------------------
 
-Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST
+Xreg CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD
 + D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD VSS wl_code_reg
 
 Xladder D7 D6 D5 D4 D3 D2 D1 D0 VREFH VREFL LADDER VDD VSS wl_ladder
 
-Xbuffer LADDER OUT IBIAS FASTQ VDD VSS wl_buffer
+Xbuffer LADDER OUT IBIAS FASTQ PD VDD VSS wl_buffer
 
 *------------------------------------------------------------------------------
 * Wire estimates
