@@ -20,7 +20,9 @@ KIT_VERILOG  = ("primitives.v", "sky130_fd_sc_hd.v")
 KIT_DEFINES  = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 TIMEOUT_S    = 120
 
-BENCH_FIELDS = ("failures", "checks")
+OUTPUT_BITS  = 9
+
+BENCH_FIELDS = ("failures", "checks", "pd_edges", "ignored_loads")
 RESET_FIELDS = ("unknown_outputs", "failures", "initial_unknowns", "checks")
 SUMMARY      = re.compile(r"^SUMMARY\b.*$", re.MULTILINE)
 
@@ -49,13 +51,17 @@ def parse_summary(text, fields):
         counts[name] = int(value)
     if counts["checks"] == 0:
         raise LogicError("the testbench made no checks")
+    for name in ("pd_edges", "ignored_loads"):
+        if name in counts and counts[name] == 0:
+            raise LogicError(f"the testbench counted no {name.replace('_', ' ')}")
     return counts
 
 
 def combine(bench, reset):
-    """The two figures; a reset test whose flops start known could see no missing reset."""
-    if reset["initial_unknowns"] == 0:
-        raise LogicError("the netlist's outputs were known before reset, so the reset test proves nothing")
+    """The two figures; an output known before reset could hide a missing reset."""
+    if reset["initial_unknowns"] != OUTPUT_BITS:
+        raise LogicError(f"{reset['initial_unknowns']} of {OUTPUT_BITS} outputs were unknown before reset, "
+                         "so the reset test cannot prove every reset")
     return {"failures": bench["failures"] + reset["failures"],
             "unknown_outputs": reset["unknown_outputs"]}
 
@@ -110,10 +116,12 @@ def require(paths):
 
 
 def measure(netlist, workdir):
-    rtl = [os.path.join(ROOT, path) for path in (RTL, BENCH)]
-    gates = kit_files() + [netlist, os.path.join(ROOT, RESET_BENCH)]
+    # The RTL instantiates the kit's clock gate, so both runs read the kit's models
+    kit = kit_files()
+    rtl = kit + [os.path.join(ROOT, path) for path in (RTL, BENCH)]
+    gates = kit + [netlist, os.path.join(ROOT, RESET_BENCH)]
     require(rtl + gates)
-    bench = parse_summary(simulate("rtl_bench", rtl, (), workdir), BENCH_FIELDS)
+    bench = parse_summary(simulate("rtl_bench", rtl, KIT_DEFINES, workdir), BENCH_FIELDS)
     reset = parse_summary(simulate("reset_test", gates, KIT_DEFINES, workdir), RESET_FIELDS)
     return combine(bench, reset)
 

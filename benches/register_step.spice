@@ -1,6 +1,6 @@
-wl_code_reg load, hold and asynchronous reset on transistors
+wl_code_reg load, hold, asynchronous reset and power-down on transistors
 *==============================================================================
-* register_step.spice  code register alone, load hold and reset
+* register_step.spice  code register alone, load hold reset and power-down
 *==============================================================================
 
 .param tclk = 10n
@@ -12,19 +12,25 @@ wl_code_reg load, hold and asynchronous reset on transistors
 *------------------------------------------------------------------------------
 * Inputs change on falling CLK edges (multiples of tclk), rising edges are at
 * tclk/2 past them. Reset is released at 100 ns and asserted again at 157 ns,
-* between two rising edges, to show that it does not wait for the clock.
+* between two rising edges, to show that it does not wait for the clock. PD
+* is high from 201 to 232 ns, across a load of code5 that must be ignored, and
+* falls between edges so that the stored code returns before the next edge.
 
 .param code1 = 165
 .param code2 = 90
 .param code3 = 255
 .param code4 = 60
+.param code5 = 195
+.param code6 = 129
 
 .subckt reg_code_bit out index=0
 Vbit src 0 PWL(0 0
 + 100n 0          {100n+tedge} {vdd*bit(code1,index)}
 + 110n {vdd*bit(code1,index)} {110n+tedge} {vdd*bit(code2,index)}
 + 140n {vdd*bit(code2,index)} {140n+tedge} {vdd*bit(code3,index)}
-+ 180n {vdd*bit(code3,index)} {180n+tedge} {vdd*bit(code4,index)})
++ 180n {vdd*bit(code3,index)} {180n+tedge} {vdd*bit(code4,index)}
++ 210n {vdd*bit(code4,index)} {210n+tedge} {vdd*bit(code5,index)}
++ 240n {vdd*bit(code5,index)} {240n+tedge} {vdd*bit(code6,index)})
 Rsrc src out 100
 .ends reg_code_bit
 
@@ -44,13 +50,15 @@ Rrst rst_src RST_N 100
 
 Vload load_src 0 PWL(0 0 100n 0 {100n+tedge} {vdd} 110n {vdd} {110n+tedge} 0
 + 130n 0 {130n+tedge} {vdd} 150n {vdd} {150n+tedge} 0
-+ 180n 0 {180n+tedge} {vdd} 190n {vdd} {190n+tedge} 0)
++ 180n 0 {180n+tedge} {vdd} 190n {vdd} {190n+tedge} 0
++ 210n 0 {210n+tedge} {vdd} 220n {vdd} {220n+tedge} 0
++ 240n 0 {240n+tedge} {vdd} 250n {vdd} {250n+tedge} 0)
 Rload load_src LOAD 100
 
 Vfast fast_src 0 PWL(0 0 100n 0 {100n+tedge} {vdd} 110n {vdd} {110n+tedge} 0
-+ 140n 0 {140n+tedge} {vdd})
++ 140n 0 {140n+tedge} {vdd} 210n {vdd} {210n+tedge} 0)
 Rfast fast_src FAST 100
-Vpd   pd_src   0 0
+Vpd   pd_src   0 PWL(0 0 201n 0 {201n+tedge} {vdd} 232n {vdd} {232n+tedge} 0)
 Rpd   pd_src   PD 100
 
 Xcode7 CODE7 reg_code_bit index=7
@@ -101,16 +109,17 @@ Cwf FASTQ VSS 10f
 * Run and check
 *------------------------------------------------------------------------------
 * Samples: reset state, load, hold with LOAD low, load, load all ones,
-* asynchronous reset before the next rising edge, released reset, load.
+* asynchronous reset before the next rising edge, released reset, load, load
+* ignored in power-down (D at 0), wake before an edge, load after wake.
 
 .control
 set num_threads=1
-save CLK RST_N D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD
-tran 0.25n 200n
+save CLK RST_N PD D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD
+tran 0.25n 255n
 
-compose times  values 98n 113n 128n 143n 153n 164n 178n 193n
-compose codes  values 0   165  165  90   255  0    0    60
-compose modes  values 0   1    1    0    1    0    0    1
+compose times  values 98n 113n 128n 143n 153n 164n 178n 193n 218n 234n 248n
+compose codes  values 0   165  165  90   255  0    0    60   0    60   129
+compose modes  values 0   1    1    0    1    0    0    1    1    1    0
 
 meas tran supply find v(VDD) at=98n
 let wrong = 0

@@ -13,6 +13,7 @@ module wl_code_reg_reset_tb;
     logic       LOAD  = 1'b0;
     logic [7:0] CODE  = 8'hff;
     logic       FAST  = 1'b1;
+    logic       PD    = 1'b0;
     wire  [7:0] D;
     wire        FASTQ;
 
@@ -29,6 +30,7 @@ module wl_code_reg_reset_tb;
         .LOAD  (LOAD),
         .CODE  (CODE),
         .FAST  (FAST),
+        .PD    (PD),
         .D     (D),
         .FASTQ (FASTQ)
     );
@@ -81,16 +83,25 @@ module wl_code_reg_reset_tb;
     // Run
     //--------------------------------------------------------------------------
 
+    // Every sample but the ones marked is taken with PD low, because a gated
+    // D reads 0 over a flop that lost its reset
     initial begin
         $timeformat(-9, 1, " ns", 0);
         #(PERIOD / 2);
         initial_mask = unknown_bits();
 
+        PD    = 1'b1;
         RST_N = 1'b0;
         LOAD  = 1'b1;
         #(PERIOD / 4);
-        check(8'h00, 1'b0, "reset asserted");
+        RST_N = 1'b1;
+        #(PERIOD / 4);
+        PD = 1'b0;
+        #(PERIOD / 4);
+        check(8'h00, 1'b0, "reset pulse in power-down, clock stopped");
 
+        RST_N = 1'b0;
+        #(PERIOD / 4);
         clock_on = 1'b1;
         repeat (2) @(posedge CLK);
         #(PERIOD / 4);
@@ -106,6 +117,23 @@ module wl_code_reg_reset_tb;
 
         load_cycle(8'ha5, 1'b1, "load a5 fast");
         load_cycle(8'h5a, 1'b0, "load 5a low power");
+
+        // Power-down cycle with a load presented during it
+        @(negedge CLK);
+        PD   = 1'b1;
+        LOAD = 1'b1;
+        CODE = 8'hc3;
+        FAST = 1'b1;
+        repeat (2) @(posedge CLK);
+        #(PERIOD / 4);
+        check(8'h00, 1'b0, "load ignored, sampled in power-down");
+        @(negedge CLK);
+        LOAD = 1'b0;
+        PD   = 1'b0;
+        #(PERIOD / 4);
+        check(8'h5a, 1'b0, "code and mode kept through power-down");
+
+        load_cycle(8'h3c, 1'b1, "load 3c fast after wake");
 
         $display("SUMMARY unknown_outputs %0d failures %0d initial_unknowns %0d checks %0d",
                  $countones(unknown_mask), failures, $countones(initial_mask), checks);

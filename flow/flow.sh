@@ -80,4 +80,5 @@ fi
 # Figures
 #------------------------------------------------------------------------------
 
-python3 "$ROOT/flow/flow_figures.py" --slack "$WORK/slack.log" --route "$LOGS/5_2_route.json"
+python3 "$ROOT/flow/flow_figures.py" --slack "$WORK/slack.log" --route "$LOGS/5_2_route.json" \
+    --report "$LOGS/6_report.json"

@@ -9,6 +9,13 @@ if {![info exists ::env(LIB_TT)] || ![file isfile $::env(LIB_TT)]} {
 }
 set liberty $::env(LIB_TT)
 
+# The stock flow's platform never places probe or lpflow cells (the lpflow
+# ones serve designs with several power domains), so neither does this netlist
+set dont_use {}
+foreach pattern {sky130_fd_sc_hd__probe* sky130_fd_sc_hd__lpflow_*} {
+    lappend dont_use -dont_use $pattern
+}
+
 #------------------------------------------------------------------------------
 # Read and map
 #------------------------------------------------------------------------------
@@ -19,8 +26,8 @@ read_slang rtl/wl_code_reg.sv
 hierarchy -check -top wl_code_reg
 
 synth -top wl_code_reg -flatten
-dfflibmap -liberty $liberty
-abc -liberty $liberty
+dfflibmap -liberty $liberty {*}$dont_use
+abc -liberty $liberty {*}$dont_use
 opt_clean -purge
 
 #------------------------------------------------------------------------------

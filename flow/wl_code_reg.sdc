@@ -21,7 +21,10 @@ create_clock -name clk -period $period [get_ports CLK]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load $load_pf [all_outputs]
 
-set_input_delay  $io_delay -clock clk [get_ports {RST_N LOAD CODE[*] FAST}]
+# PD is timed like the other inputs, so that the flow checks the clock gate's
+# enable and the gating of D. A PD driven from another clock must not change
+# in a cycle that loads, because a late enable can clip the gated clock pulse.
+set_input_delay  $io_delay -clock clk [get_ports {RST_N LOAD CODE[*] FAST PD}]
 set_output_delay $io_delay -clock clk [all_outputs]
 
 #------------------------------------------------------------------------------

@@ -13,19 +13,23 @@ module wl_code_reg (
     output logic       FASTQ
 );
 
+    logic       clock_enable;
     logic       gated_clk;
     logic [7:0] code_q;
 
     // Clock gate
-    // The kit's latch-based gate is instantiated by hand, so that PD can
-    // change at any time without a short clock pulse reaching the flops.
+    // The kit's latch-based gate is instantiated by hand, because PD may
+    // change at any time and a plain AND gate would pass a short clock pulse
+    // when PD falls with CLK high.
+    assign clock_enable = ~PD;
+
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .CLK  (CLK),
-        .GATE (~PD),
+        .GATE (clock_enable),
         .GCLK (gated_clk)
     );
 
-    // Reset leaves code 0 in the low-power mode
+    // Code and mode flops
     always_ff @(posedge gated_clk or negedge RST_N) begin
         if (!RST_N) begin
             code_q <= 8'd0;

@@ -21,9 +21,10 @@ def case(name):
     return (CASES / f"flow_{name}").read_text()
 
 
-def run(slack, route):
+def run(slack, route, report="report_clean.json"):
     return subprocess.run([sys.executable, str(ROOT / "flow" / "flow_figures.py"),
-                           "--slack", str(CASES / f"flow_{slack}"), "--route", str(CASES / f"flow_{route}")],
+                           "--slack", str(CASES / f"flow_{slack}"), "--route", str(CASES / f"flow_{route}"),
+                           "--report", str(CASES / f"flow_{report}")],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -32,21 +33,24 @@ def run(slack, route):
 #------------------------------------------------------------------------------
 
 def test_setup_slow_worse_hold_fast_worse():
-    slacks, values = flow_figures.figures(case("slack_slow_setup.log"), case("route_clean.json"))
+    slacks, _, values = flow_figures.figures(case("slack_slow_setup.log"), case("route_clean.json"),
+                                            case("report_clean.json"))
     assert slacks[("slow", "hold")] == pytest.approx(0.987345)
     assert values["setup_slack_ns"] == pytest.approx(6.206439)
     assert values["hold_slack_ns"] == pytest.approx(0.305114)
 
 
 def test_setup_fast_worse_hold_slow_worse():
-    slacks, values = flow_figures.figures(case("slack_fast_setup.log"), case("route_clean.json"))
+    slacks, _, values = flow_figures.figures(case("slack_fast_setup.log"), case("route_clean.json"),
+                                            case("report_clean.json"))
     assert slacks[("fast", "setup")] == pytest.approx(6.206439)
     assert values["setup_slack_ns"] == pytest.approx(6.206439)
     assert values["hold_slack_ns"] == pytest.approx(0.305114)
 
 
 def test_negative_slack_is_kept():
-    _, values = flow_figures.figures(case("slack_negative.log"), case("route_clean.json"))
+    _, _, values = flow_figures.figures(case("slack_negative.log"), case("route_clean.json"),
+                                           case("report_clean.json"))
     assert values["hold_slack_ns"] == pytest.approx(-0.042)
 
 
@@ -60,6 +64,22 @@ def test_clean_route():
 
 def test_drc_and_antenna_add_up():
     assert flow_figures.parse_route(case("route_violations.json")) == 5
+
+
+#------------------------------------------------------------------------------
+# Finished design
+#------------------------------------------------------------------------------
+
+def test_final_report_counts():
+    assert flow_figures.parse_report(case("report_clean.json")) == {"cells": 70, "clock_gates": 1,
+                                                                    "die_um2": 3600.0}
+
+
+@pytest.mark.parametrize("name", ["report_no_gate.json", "report_no_die.json", "report_garbled.json",
+                                  "route_clean.json"])
+def test_bad_final_report_fails(name):
+    with pytest.raises(flow_figures.FlowError):
+        flow_figures.parse_report(case(name))
 
 
 #------------------------------------------------------------------------------
@@ -93,13 +113,18 @@ def test_command_prints_three_figures():
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == ["setup_slack_ns = 6.2064", "hold_slack_ns = 0.3051",
                                           "violations = 5"]
+    assert "70 cells with 1 clock gate, die 3600 um2" in result.stderr
     assert "=" not in result.stderr
 
 
-@pytest.mark.parametrize("slack, route", [("slack_garbled.log", "route_clean.json"),
-                                          ("slack_slow_setup.log", "route_missing.json"),
-                                          ("slack_absent.log", "route_clean.json")])
-def test_command_fails_without_figures(slack, route):
-    result = run(slack, route)
+@pytest.mark.parametrize("slack, route, report", [
+    ("slack_garbled.log", "route_clean.json", "report_clean.json"),
+    ("slack_slow_setup.log", "route_missing.json", "report_clean.json"),
+    ("slack_absent.log", "route_clean.json", "report_clean.json"),
+    ("slack_slow_setup.log", "route_clean.json", "report_no_gate.json"),
+    ("slack_slow_setup.log", "route_clean.json", "report_absent.json"),
+])
+def test_command_fails_without_figures(slack, route, report):
+    result = run(slack, route, report)
     assert result.returncode != 0
     assert "=" not in result.stdout + result.stderr

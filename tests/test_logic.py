@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -45,7 +46,8 @@ def figures_of(result):
 #------------------------------------------------------------------------------
 
 def test_bench_pass():
-    assert summary("bench_pass", logic.BENCH_FIELDS) == {"failures": 0, "checks": 8222}
+    assert summary("bench_pass", logic.BENCH_FIELDS) == {"failures": 0, "checks": 8270,
+                                                         "pd_edges": 495, "ignored_loads": 918}
 
 
 def test_bench_failures_counted():
@@ -65,7 +67,8 @@ def test_reset_pass():
 
 
 @pytest.mark.parametrize("name", ["bench_no_summary", "bench_garbled", "bench_two_summaries",
-                                  "bench_no_checks"])
+                                  "bench_no_checks", "bench_without_pd_counts", "bench_no_pd_edges",
+                                  "bench_no_ignored_loads"])
 def test_bad_bench_summary_fails(name):
     with pytest.raises(logic.LogicError):
         summary(name, logic.BENCH_FIELDS)
@@ -76,9 +79,11 @@ def test_reordered_reset_summary_fails():
         summary("reset_reordered", logic.RESET_FIELDS)
 
 
-def test_reset_that_starts_known_fails():
+# A first sample taken with PD high reads D as a known 0, leaving FASTQ alone unknown
+@pytest.mark.parametrize("name", ["reset_known_start", "reset_gated_start"])
+def test_reset_that_starts_known_fails(name):
     bench = summary("bench_pass", logic.BENCH_FIELDS)
-    reset = summary("reset_known_start", logic.RESET_FIELDS)
+    reset = summary(name, logic.RESET_FIELDS)
     with pytest.raises(logic.LogicError):
         logic.combine(bench, reset)
 
@@ -102,22 +107,45 @@ def netlist_variant(tmp_path, name, change):
     return path
 
 
-def without_mode_reset(text):
-    """The mode flop (its Q is FASTQ) with its reset pin tied high."""
-    head, flop = text.split(".Q(FASTQ),", 1)
-    flop = flop.replace(".RESET_B(RST_N)", ".RESET_B(1'b1)", 1)
-    if flop == text.split(".Q(FASTQ),", 1)[1]:
-        raise AssertionError("the clean netlist has no reset on the mode flop")
-    return head + ".Q(FASTQ)," + flop
+def without_reset(text, q):
+    """The flop whose Q is q with its reset pin tied high."""
+    head, flop = text.split(f".Q({q}),", 1)
+    changed = flop.replace(".RESET_B(RST_N)", ".RESET_B(1'b1)", 1)
+    if changed == flop:
+        raise AssertionError(f"the clean netlist has no reset on the flop of {q}")
+    return head + f".Q({q})," + changed
 
 
-def test_netlist_without_mode_reset(tmp_path):
-    netlist = netlist_variant(tmp_path, "no_reset.v", without_mode_reset)
+def ungated_outputs(text):
+    """Every D gate with its PD input tied low, so the flops show through."""
+    changed, count = re.subn(r"(sky130_fd_sc_hd__nor2b_1 \w+ \(\s*)\.A\(PD\)", r"\1.A(1'b0)", text)
+    if count != 8:
+        raise AssertionError(f"the clean netlist has {count} PD-gated outputs, expected 8")
+    return changed
+
+
+def clock_gate_open(text):
+    """The clock gate's enable tied high, so loads in power-down are taken."""
+    changed = text.replace(".GATE(clock_enable),", ".GATE(1'b1),")
+    if changed == text:
+        raise AssertionError("the clean netlist has no clock gate enable")
+    return changed
+
+
+# Each broken netlist with its exact figures: the mode flop without reset
+# loads FAST while reset is held, a code flop likewise, and the two PD
+# faults each miss a sample taken in or just after power-down
+@pytest.mark.parametrize("name, change, figures", [
+    ("no_mode_reset.v", lambda text: without_reset(text, "FASTQ"), {"failures": 2, "unknown_outputs": 1}),
+    ("no_code_reset.v", lambda text: without_reset(text, "code_q[3]"), {"failures": 2, "unknown_outputs": 1}),
+    ("ungated.v", ungated_outputs, {"failures": 1, "unknown_outputs": 0}),
+    ("gate_open.v", clock_gate_open, {"failures": 2, "unknown_outputs": 0}),
+])
+def test_broken_netlist(tmp_path, name, change, figures):
+    netlist = netlist_variant(tmp_path, name, change)
     result = run(tmp_path, "--netlist", str(netlist))
     assert result.returncode == 0, result.stderr
-    figures = figures_of(result)
-    assert figures["unknown_outputs"] == 1
-    assert figures["failures"] > 0
+    assert figures_of(result) == figures
 
 
 def test_cut_short_netlist_fails(tmp_path):

@@ -10,14 +10,15 @@ import os
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASE = os.path.join(ROOT, "tests", "cases", "top_register.json")
+CASE = os.path.join(ROOT, "tests", "cases", "flow_netlist.json")
 
 spec = importlib.util.spec_from_file_location("spice_netlist", os.path.join(ROOT, "flow", "spice_netlist.py"))
 spice_netlist = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(spice_netlist)
 
-PORTS = ("CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST "
+PORTS = ("CLK RST_N LOAD CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD "
          "D7 D6 D5 D4 D3 D2 D1 D0 FASTQ VDD VSS")
+CELLS = 28
 
 
 @pytest.fixture(scope="module")
@@ -49,14 +50,29 @@ def test_subckt_line_and_header(design, cell_pins):
 
 def test_pins_follow_the_kit_order(design, cell_pins):
     instances = instance_lines(spice_netlist.build_netlist(design, cell_pins))
-    assert len(instances) == 18
-    flop = [line for line in instances if line.split()[-2] == "FASTQ" and "dfrtp" in line]
-    assert len(flop) == 1
-    name, clk, data, reset, vgnd, vnb, vpb, vpwr, q, cell = flop[0].split()
-    assert (clk, reset, vgnd, vnb, vpb, vpwr, q) == ("CLK", "RST_N", "VSS", "VSS", "VDD", "VDD", "FASTQ")
+    assert len(instances) == CELLS
+
+    gate = [line for line in instances if "dlclkp" in line]
+    assert len(gate) == 1
+    name, clk, enable, vgnd, vnb, vpb, vpwr, gated, cell = gate[0].split()
+    assert (clk, vgnd, vnb, vpb, vpwr) == ("CLK", "VSS", "VSS", "VDD", "VDD")
+    assert cell == "sky130_fd_sc_hd__dlclkp_1"
+
+    flops = [line for line in instances if "dfrtp" in line]
+    assert len(flops) == 9
+    assert {line.split()[1] for line in flops} == {gated}
+    mode = [line for line in flops if line.split()[-2] == "FASTQ"]
+    assert len(mode) == 1
+    name, clk, data, reset, vgnd, vnb, vpb, vpwr, q, cell = mode[0].split()
+    assert (reset, vgnd, vnb, vpb, vpwr, q) == ("RST_N", "VSS", "VSS", "VDD", "VDD", "FASTQ")
     assert cell == "sky130_fd_sc_hd__dfrtp_1"
+
     mux = [line for line in instances if line.split()[2] == "CODE0"]
-    assert mux[0].split()[1:4] == ["D0", "CODE0", "LOAD"]
+    held, code, select = mux[0].split()[1:4]
+    assert (code, select) == ("CODE0", "LOAD")
+    output = [line for line in instances if line.split()[-2] == "D0"]
+    assert output[0].split()[1:3] == ["PD", held]
+    assert output[0].split()[-1] == "sky130_fd_sc_hd__nor2b_1"
 
 
 def test_constants_go_to_the_rails(design, cell_pins):
@@ -74,6 +90,12 @@ def test_constants_go_to_the_rails(design, cell_pins):
 def first_cell(design):
     cells = design["modules"]["wl_code_reg"]["cells"]
     return cells[next(iter(cells))]
+
+
+def test_port_order_without_pd_fails(design, cell_pins):
+    order = [port for port in spice_netlist.PORTS if port != "PD"]
+    with pytest.raises(spice_netlist.NetlistError, match="PD"):
+        spice_netlist.build_netlist(design, cell_pins, order=order)
 
 
 def test_unknown_cell_fails(design, cell_pins):
@@ -102,15 +124,15 @@ def test_unmapped_port_fails(design, cell_pins):
     with pytest.raises(spice_netlist.NetlistError, match="SCAN"):
         spice_netlist.build_netlist(extra, cell_pins)
 
-    del design["modules"]["wl_code_reg"]["ports"]["FAST"]
-    with pytest.raises(spice_netlist.NetlistError, match="FAST"):
+    del design["modules"]["wl_code_reg"]["ports"]["PD"]
+    with pytest.raises(spice_netlist.NetlistError, match="PD"):
         spice_netlist.build_netlist(design, cell_pins)
 
 
 def test_command_line(tmp_path):
     out = tmp_path / "wl_code_reg.spice"
     assert spice_netlist.main([CASE, str(out)]) == 0
-    assert len(instance_lines(out.read_text())) == 18
+    assert len(instance_lines(out.read_text())) == CELLS
 
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"modules": {"wl_code_reg": ')
