@@ -1,4 +1,4 @@
-* linearity: 256-code DC sweep of wl_ladder and wl_buffer, fast mode
+* linearity: 256-code DC sweep of wl_ladder and wl_buffer, fast mode, and three codes in low-power mode
 *==============================================================================
 * linearity.spice  static transfer of ladder and buffer
 *==============================================================================
@@ -85,14 +85,43 @@ while code < 256
   let code = code + 1
 end
 
+* Low-power mode at codes 0, 128 and 255, for the offset and the shift
+* between the modes at a held code
+alter vfq dc = 0
+let held = vector(3)
+let held[1] = 128
+let held[2] = 255
+let low_levels = vector(3)*0 - 1
+let index = 0
+while index < 3
+  let bits = held[index]
+  let bit = 0
+  while bit < 8
+    let level = high*(bits - 2*floor(bits/2))
+    let bits = floor(bits/2)
+    alter vd$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  let const.low_levels[index] = v(out)
+  destroy
+  setplot const
+  let index = index + 1
+end
+
 * codes left at -1 V failed to solve, and the post script rejects them
+set wr_vecnames
+set wr_singlescale
 setplot new
 let code = vector(256)
 let out = const.levels
 setscale code
-set wr_vecnames
-set wr_singlescale
 wrdata linearity_out.txt out
+setplot new
+let code = const.held
+let out = const.low_levels
+setscale code
+wrdata linearity_low_power.txt out
 echo "fast = 1"
 .endc
 

@@ -18,12 +18,14 @@ top: wl_dac from a VDD ramp and reset, codes through the register in both modes
 * the first load takes the reset state (code 0, low-power mode) to code 255
 * with FAST high, and the first low-power load goes back to code 0.
 * The first load comes 1.1 us after reset is released, so the reset state
-* can be sampled once the buffer has powered up.
+* can be sampled once the buffer has powered up. Last, the held code 200 is
+* loaded again with FAST high and then low, which changes the mode alone.
 
 .param first = 1300n
 .param fhold = 250n
 .param lhold = 800n
 .param lfirst = {first + 10 * fhold}
+.param mfirst = {lfirst + 6 * lhold}
 
 .param fcode0 = 255
 .param fcode1 = 0
@@ -88,7 +90,8 @@ Vrst  rst_src  0 PWL(0 0 200n 0 {200n+tedge} {vdd})
 Rrst  rst_src  RST_N 100
 Vload load_src 0 PULSE(0 {vdd} {first} {tedge} {tedge} {tclk-tedge} 50n)
 Rload load_src LOAD 100
-Vfast fast_src 0 PWL(0 0 {first} 0 {first+tedge} {vdd} {lfirst} {vdd} {lfirst+tedge} 0)
+Vfast fast_src 0 PWL(0 0 {first} 0 {first+tedge} {vdd} {lfirst} {vdd} {lfirst+tedge} 0
++ {mfirst} 0 {mfirst+tedge} {vdd} {mfirst+fhold} {vdd} {mfirst+fhold+tedge} 0)
 Rfast fast_src FAST 100
 Vpd   pd_src   0 0
 Rpd   pd_src   PD 100
@@ -122,7 +125,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save OUT CLK RST_N LOAD FAST CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD
-tran 1n 8600n
+tran 1n 9650n
 wrdata top_wave.txt v(OUT) v(CLK) v(RST_N) v(LOAD) v(FAST) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDD)
 .endc
 

@@ -60,9 +60,8 @@ DIFFUSION_UM     = 0.29      # ad = 0.29 W, pd = 2 W + 0.58, as drawn in wl_ota
 CURRENT_MATCH    = 0.05      # trial and transient currents against wl_ota
 CORNERS          = ("tt", "slow")
 
-# settle_fast of the extracted core, typed in from the sign-off run
-SETTLE_FAST_RUN  = "signoff sim signoff/wicker_ladder.toml settle_fast --corner tt,slow"
-SETTLE_FAST_NS   = {"tt": 39.2, "slow": 47.2}
+# Fast settling of the committed core comes from a sign-off run named by --run
+SETTLE_ROW       = "fast_settling"
 
 # Sized devices: gm and current names of ota_op, and their wl_ota instances
 SIZED = {
@@ -722,8 +721,44 @@ def design(f=0.5):
     return table(rows)
 
 
-def simulated_design(f=0.5):
+#------------------------------------------------------------------------------
+# Sign-off settling figures
+#------------------------------------------------------------------------------
+
+def signoff_settling(run):
+    """fast_settling of a sign-off run by corner, and a note naming its source.
+
+    No run, or a run without values.csv, gives no figures. A values.csv that
+    cannot be read is an error, never an empty column."""
+    if run is None:
+        return {}, "No sign-off run was named (--run), so settle_fast is not shown."
+    values = Path(run) / "spec" / "values.csv"
+    if not values.is_file():
+        return {}, f"{values} does not exist, so settle_fast is not shown."
+    found = {}
+    lines = values.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise ValueError(f"{values} has no row,where,value header")
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ValueError(f"{values} line {number} is not understood: {line!r}")
+        if fields[0] != SETTLE_ROW:
+            continue
+        try:
+            found[fields[1]] = float(fields[2])
+        except ValueError:
+            raise ValueError(f"{values} line {number} has no number: {line!r}") from None
+    ota = Path(run) / "netlists" / "wl_ota.spice"
+    source = "extracted" if ota.is_file() and "extracted" in ota.read_text().split("\n", 1)[0] else "schematic"
+    shown = ", ".join(sorted(found)) or "no corner"
+    return found, (f"settle_fast is the full-scale step with slewing, row {SETTLE_ROW} of the sign-off run "
+                   f"in {run} ({shown}, wl_ota {source}).")
+
+
+def simulated_design(f=0.5, run=None):
     """The procedure with trial cores sized through ngspice."""
+    settling, settling_note = signoff_settling(run)
     ca = built_compensation()
     _, _, start = paper_rows(ca=ca, f=f)
     trials, wiring = refine(start)
@@ -768,15 +803,14 @@ def simulated_design(f=0.5):
              ["Ca fF"] + [network.ca * 1e15 for network in networks],
              ["slow pole Mrad/s"] + [network.slow_pole() * 1e-6 for network in networks],
              ["linear settling ns"] + [network.linear_settling_time() * 1e9 for network in networks],
-             ["settle_fast ns"] + [SETTLE_FAST_NS[corner] if trial is committed else None
+             ["settle_fast ns"] + [settling.get(corner) if trial is committed else None
                                    for _, trial, corner in columns]]
     for name in ("headroom_min", "output_headroom_min"):
         lines.append([f"{name} mV"] + [headroom[trial.number].get(corner, {}).get(f"{name}_mv")
                                        for _, trial, corner in columns])
     sections.append("Node model against the sign-off settling\n"
                     + grid([""] + [title for title, _, _ in columns], None, lines) + "\n"
-                    + wrap(f"settle_fast is the full-scale step with slewing, from {SETTLE_FAST_RUN} "
-                           "on the extracted core. headroom_op runs at slow only."))
+                    + wrap(f"{settling_note} headroom_op runs at slow only."))
     return "\n\n".join(sections)
 
 
@@ -819,9 +853,10 @@ def wrap(text, width=78):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--simulate", action="store_true", help="size trial cores through ngspice")
+    parser.add_argument("--run", help="sign-off run folder whose spec/values.csv gives settle_fast")
     args = parser.parse_args(argv)
     try:
-        print(simulated_design() if args.simulate else design())
+        print(simulated_design(run=args.run) if args.simulate else design())
     except (RuntimeError, ValueError) as error:
         print(f"hybrid_design: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,8 @@ from model import ladder
 from model.ladder import CODES, DNL_LIMIT, INL_LIMIT, LSB_V, ZERO_V
 
 SWEEP_FILE = "linearity_out.txt"
+LOW_POWER_FILE = "linearity_low_power.txt"
+HELD_CODES = (0, 128, 255)
 
 
 class SweepError(Exception):
@@ -34,27 +36,29 @@ def _number(text, path, line_number):
     return value
 
 
-def read_sweep(path):
-    """Return the 256 output levels of a wrdata file (code, level)."""
+def read_sweep(path, codes=range(CODES)):
+    """Return the output levels of a wrdata file (code, level), which must
+    hold exactly the given codes in order."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no sweep file")
+    codes = list(codes)
 
     lines = [line.split() for line in path.read_text().splitlines()]
     rows = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
     if rows and rows[0][1] == ["code", "out"]:
         rows = rows[1:]
 
-    if len(rows) != CODES:
-        raise SweepError(f"{path}: {len(rows)} codes, expected {CODES}")
+    if len(rows) != len(codes):
+        raise SweepError(f"{path}: {len(rows)} codes, expected {len(codes)}")
 
-    levels = np.empty(CODES)
+    levels = np.empty(len(codes))
     for index, (number, fields) in enumerate(rows):
         if len(fields) != 2:
             raise SweepError(f"{path}:{number}: expected code and level, got {' '.join(fields)}")
         code = _number(fields[0], path, number)
-        if code != index:
-            raise SweepError(f"{path}:{number}: code {fields[0]} out of order, expected {index}")
+        if code != codes[index]:
+            raise SweepError(f"{path}:{number}: code {fields[0]} out of order, expected {codes[index]}")
         levels[index] = _number(fields[1], path, number)
 
     # The deck presets every level to -1 V, so a code whose operating point
@@ -92,6 +96,26 @@ def analyse(levels, zero_v=ZERO_V, lsb_v=LSB_V):
     }
 
 
+def mode_figures(levels, low_power, zero_v=ZERO_V, lsb_v=LSB_V):
+    """Low-power offset and gain error, and the shift from low-power to fast
+    mode at each held code, from the fast sweep and the low-power levels."""
+    fast = np.asarray(levels, dtype=float)[list(HELD_CODES)]
+    low_power = np.asarray(low_power, dtype=float)
+    if low_power.shape != fast.shape:
+        raise SweepError(f"expected {len(HELD_CODES)} low-power levels, got shape {low_power.shape}")
+    shift = (fast - low_power) * 1e3
+    figures = {
+        "offset_low_power_lsb":     float((low_power[0] - zero_v) / lsb_v),
+        "gain_error_low_power_lsb": float((low_power[-1] - low_power[0]) / lsb_v - (CODES - 1)),
+    }
+    for code, value in zip(HELD_CODES, shift):
+        figures[f"mode_shift_code_{code}_mv"] = float(value)
+    worst = int(np.argmax(np.abs(shift)))
+    figures["mode_shift_mv"] = float(shift[worst])
+    figures["mode_shift_lsb"] = float(shift[worst] / (lsb_v * 1e3))
+    return figures
+
+
 #------------------------------------------------------------------------------
 # Command line
 #------------------------------------------------------------------------------
@@ -101,6 +125,7 @@ def main(argv=None):
     parser.add_argument("--file", help=f"sweep file (default: $SIGNOFF_DIR/{SWEEP_FILE})")
     parser.add_argument("--zero", type=float, default=ZERO_V, help="ideal level at code 0 (V)")
     parser.add_argument("--lsb", type=float, default=LSB_V, help="ideal step (V)")
+    parser.add_argument("--low-power", help=f"low-power levels (default: {LOW_POWER_FILE} beside the sweep)")
     args = parser.parse_args(argv)
 
     if args.file:
@@ -110,10 +135,15 @@ def main(argv=None):
     else:
         print("linearity_post: no --file and no SIGNOFF_DIR", file=sys.stderr)
         return 2
+    low_power_path = Path(args.low_power) if args.low_power else path.with_name(LOW_POWER_FILE)
 
     try:
         levels = read_sweep(path)
         figures = analyse(levels, args.zero, args.lsb)
+        low_power = read_sweep(low_power_path, HELD_CODES)
+        if np.any(low_power < 0):
+            raise SweepError(f"{low_power_path}: no operating point at a low-power code")
+        figures.update(mode_figures(levels, low_power, args.zero, args.lsb))
     except SweepError as error:
         print(f"linearity_post: {error}", file=sys.stderr)
         return 1

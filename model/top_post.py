@@ -4,6 +4,8 @@
 
 import sys
 
+import numpy as np
+
 from model.settle_post import LSB, SETTLED_SHARE, entry_time, ideal, step_time
 from model.waveform import (GUARD, Load, WaveformError, decode_loads, format_number, hold_ends,
                             rising_crossings, run_post, supply_level, value_at)
@@ -130,11 +132,37 @@ def mode_changes(columns, loads, results, reset_wrong):
     return found
 
 
+def mode_only(columns, loads):
+    """Disturbance of OUT after each load that changes the mode alone.
+
+    The disturbance is the largest excursion from the level held before the
+    load, with its sign, and the recovery is the time until OUT stays within
+    1.6 mV of its level at the end of the hold."""
+    ends = hold_ends(columns, loads)
+    found = []
+    for previous, load, end in zip(loads, loads[1:], ends[1:]):
+        if load.code != previous.code or load.fast == previous.fast:
+            continue
+        held = value_at(columns, "out", load.time - GUARD)
+        window = (columns["time"] >= load.time) & (columns["time"] <= end)
+        if np.count_nonzero(window) < 3:
+            raise WaveformError(f"the hold from {load.time:.4g} s has too few samples")
+        excursion = columns["out"][window] - held
+        peak = float(excursion[np.argmax(np.abs(excursion))])
+        recovery = entry_time(columns["time"], columns["out"], load.time, end)
+        found.append(("rise" if load.fast else "fall", peak, recovery))
+
+    for direction in ("rise", "fall"):
+        if not any(step[0] == direction for step in found):
+            raise WaveformError(f"no load sets FAST {'high' if direction == 'rise' else 'low'} alone")
+    return found
+
+
 #------------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------------
 
-def report(results, reset, powerup, changes):
+def report(results, reset, powerup, changes, alone):
     lines = []
     worst = None
     for load, value, error, wrong in results:
@@ -171,6 +199,12 @@ def report(results, reset, powerup, changes):
     refused = sum(1 for *_, wrong in changes if wrong)
     lines.append(f"mode_changes_wrong = {refused}")
 
+    for direction in ("rise", "fall"):
+        steps = [(peak, seconds) for name, peak, seconds in alone if name == direction]
+        peak = max((peak for peak, _ in steps), key=abs)
+        lines.append(f"mode_only_{direction}_disturbance_mv = {format_number(peak * 1e3)}")
+        lines.append(f"mode_only_{direction}_recovery_ns = {format_number(max(s for _, s in steps) * 1e9)}")
+
     wrong = sum(1 for *_, wrong in results if wrong) + int(reset_wrong) + refused
     lines.append(f"codes_wrong = {wrong}")
     return lines
@@ -181,7 +215,8 @@ def figures(columns):
     reset = check_reset(columns, loads, lines)
     powerup = power_up(columns, loads)
     changes = mode_changes(columns, loads, results, reset[1] or powerup[1])
-    return report(results, reset, powerup, changes)
+    alone = mode_only(columns, loads)
+    return report(results, reset, powerup, changes, alone)
 
 
 def main(argv=None):

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy import signal
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 import hybrid_design as hd  # noqa: E402
@@ -381,3 +382,108 @@ def test_refine_that_never_settles_fails(tmp_path, monkeypatch):
         hd.refine(start, limit=2, log=None)
     assert len(runs) == 3
     assert (tmp_path / "pass2" / "wl_ota.spice").is_file()
+
+
+#------------------------------------------------------------------------------
+# Sign-off settling figures
+#------------------------------------------------------------------------------
+
+VALUES_HEADER = "row,where,value,unit,netlist\n"
+
+
+def signoff_run(folder, rows, extracted=True):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(VALUES_HEADER + rows)
+    (folder / "netlists").mkdir()
+    title = "* wl_ota, extracted by Magic" if extracted else "* wl_ota schematic"
+    (folder / "netlists" / "wl_ota.spice").write_text(title + "\n.subckt wl_ota\n.ends\n")
+    return folder
+
+
+def test_signoff_settling_reads_the_named_run(tmp_path):
+    run = signoff_run(tmp_path / "run", "fast_settling,tt,39.5727,ns,schematic\n"
+                                        "fast_settling_stretch,tt,39.5727,ns,schematic\n"
+                                        "fast_settling,slow,47.9,ns,schematic\n"
+                                        "low_power_settling,slow,160.2,ns,schematic\n")
+    found, note = hd.signoff_settling(run)
+    assert found == {"tt": 39.5727, "slow": 47.9}
+    assert str(run) in note and "extracted" in note
+
+
+def test_signoff_settling_names_a_schematic_core(tmp_path):
+    run = signoff_run(tmp_path / "run", "fast_settling,tt,41.0,ns,schematic\n", extracted=False)
+    found, note = hd.signoff_settling(run)
+    assert found == {"tt": 41.0}
+    assert "wl_ota schematic" in note
+
+
+@pytest.mark.parametrize("run", [None, "missing"])
+def test_signoff_settling_without_a_run_gives_none(tmp_path, run):
+    found, note = hd.signoff_settling(None if run is None else tmp_path / run)
+    assert found == {}
+    assert "not shown" in note
+
+
+@pytest.mark.parametrize("text", ["fast_settling,tt,fast,ns,schematic\n", "fast_settling\n"])
+def test_signoff_settling_refuses_a_garbled_file(tmp_path, text):
+    run = signoff_run(tmp_path / "run", text)
+    with pytest.raises(ValueError):
+        hd.signoff_settling(run)
+
+
+def test_signoff_settling_refuses_a_file_without_header(tmp_path):
+    run = signoff_run(tmp_path / "run", "")
+    (run / "spec" / "values.csv").write_text("fast_settling,tt,39.2,ns,schematic\n")
+    with pytest.raises(ValueError):
+        hd.signoff_settling(run)
+
+
+def settle_fast_line(text):
+    lines = [line for line in text.splitlines() if line.startswith("settle_fast ns")]
+    assert len(lines) == 1
+    return lines[0].split()[2:]
+
+
+@pytest.fixture
+def quick_design(tmp_path, monkeypatch):
+    """simulated_design with the ngspice runs replaced by one recorded operating point."""
+    point = hd.read_node_point((CASES / "design_ota_op.log").read_text())
+    monkeypatch.setattr(hd, "BUILD", tmp_path / "build")
+    wiring = hd.read_wiring((CASES / "design_wiring.spice").read_text())
+    monkeypatch.setattr(hd, "extract_wiring", lambda out: wiring)
+    committed = hd.read_widths((hd.ROOT / "spice" / "wl_ota.spice").read_text())
+
+    ut = hd.BOLTZMANN * hd.TT_KELVIN / hd.ELECTRON_CHARGE
+
+    # Each sized gm follows its width at a fixed current, as the script's own
+    # inversion-coefficient fit has it, so the passes settle
+    def simulate(netlist, out):
+        widths = hd.read_widths(Path(netlist).read_text())
+        scaled = dict(point)
+        for device, (gm, current, _) in hd.SIZED.items():
+            level = hd.inversion_coefficient(point[gm] / point[current], ut) * committed[device] / widths[device]
+            ceiling = 1 / (hd.SLOPE_FACTOR * ut)
+            scaled[gm] = point[current] * brentq(lambda ratio: hd.inversion_coefficient(ratio, ut) - level,
+                                                 1e-3 * ceiling, ceiling * (1 - 1e-9))
+        return {"tt": scaled, "slow": scaled}
+
+    monkeypatch.setattr(hd, "simulate_core", simulate)
+    monkeypatch.setattr(hd, "simulate_headroom", lambda netlist, out: {})
+    return tmp_path
+
+
+def test_table_without_a_run_shows_no_settling(quick_design):
+    text = hd.simulated_design(run=None)
+    assert settle_fast_line(text) == []
+    assert "No sign-off run was named" in " ".join(text.split())
+
+
+def test_table_without_values_shows_no_settling(quick_design):
+    text = hd.simulated_design(run=quick_design / "empty_run")
+    assert settle_fast_line(text) == []
+
+
+def test_table_takes_settling_from_the_run(quick_design):
+    run = signoff_run(quick_design / "run", "fast_settling,tt,39.57,ns,schematic\n"
+                                            "fast_settling,slow,48.12,ns,schematic\n")
+    assert settle_fast_line(hd.simulated_design(run=run)) == ["39.57", "48.12"]

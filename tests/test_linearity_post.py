@@ -108,6 +108,25 @@ def test_reversed_transfer_is_not_linear():
     assert figures["linear_ok"] == 0
 
 
+def test_mode_shift_and_low_power_offset():
+    # low-power levels 1.5 mV under the ideal fast sweep at codes 0 and 128, 1.0 mV at 255
+    figures = figures_of("ideal")
+    assert figures["offset_low_power_lsb"] == pytest.approx(-1.5 / 3.125, abs=1e-6)
+    assert figures["gain_error_low_power_lsb"] == pytest.approx(0.5 / 3.125, abs=1e-6)
+    assert figures["mode_shift_code_0_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["mode_shift_code_128_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["mode_shift_code_255_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["mode_shift_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["mode_shift_lsb"] == pytest.approx(0.48, abs=1e-6)
+
+
+@pytest.mark.parametrize("shifts, worst", [((1.0, -2.0, 0.5), -2.0), ((-0.5, 0.25, 2.5), 2.5)])
+def test_worst_mode_shift_keeps_its_sign(shifts, worst):
+    fast = np.linspace(0.4, 1.196875, 256)
+    low_power = fast[list(lp.HELD_CODES)] - np.array(shifts) * 1e-3
+    assert lp.mode_figures(fast, low_power)["mode_shift_mv"] == pytest.approx(worst, abs=1e-9)
+
+
 def test_analyse_rejects_wrong_length():
     with pytest.raises(lp.SweepError):
         lp.analyse(np.linspace(0.4, 1.2, 255))
@@ -125,6 +144,22 @@ def test_bad_sweep_fails(name):
     assert " = " not in result.stdout
 
 
+@pytest.mark.parametrize("name", ["wrong_code", "unsolved", "short"])
+def test_bad_low_power_levels_fail(name):
+    result = run("--file", str(CASES / "linearity_ideal.txt"),
+                 "--low-power", str(CASES / f"linearity_low_power_{name}.txt"))
+    assert result.returncode != 0
+    assert "linearity_post:" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_low_power_file_fails(tmp_path):
+    (tmp_path / "linearity_out.txt").write_text((CASES / "linearity_ideal.txt").read_text())
+    result = run("--file", str(tmp_path / "linearity_out.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 def test_missing_file_fails(tmp_path):
     result = run("--file", str(tmp_path / "linearity_out.txt"))
     assert result.returncode != 0
@@ -133,6 +168,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_run_folder_from_environment(tmp_path):
     (tmp_path / "linearity_out.txt").write_text((CASES / "linearity_ideal.txt").read_text())
+    (tmp_path / "linearity_low_power.txt").write_text((CASES / "linearity_low_power.txt").read_text())
     result = run(env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert result.returncode == 0, result.stderr
     assert "linear_ok = 1" in result.stdout

@@ -25,7 +25,8 @@ TRANSFER = {1: (0.405, 1.01), 0: (0.397, 0.995)}
 
 def schedule(codes=None):
     """Loads as (clock edge, code, fast) and the end of the last hold."""
-    codes = codes or [(code, 1) for code in FAST_CODES] + [(code, 0) for code in SLOW_CODES]
+    codes = codes or ([(code, 1) for code in FAST_CODES] + [(code, 0) for code in SLOW_CODES]
+                      + [(SLOW_CODES[-1], 1), (SLOW_CODES[-1], 0)])
     loads, start = [], FIRST
     for code, fast in codes:
         loads.append((start, code, fast))
@@ -85,9 +86,9 @@ def figures(tmp_path, wave):
 def test_offset_and_gain_alone_are_not_wrong(tmp_path):
     result = figures(tmp_path, dac_wave())
     assert result["codes_wrong"] == "0"
-    assert result["codes_checked"] == "10"
-    assert result["fast_codes_checked"] == "6"
-    assert result["low_power_codes_checked"] == "4"
+    assert result["codes_checked"] == "12"
+    assert result["fast_codes_checked"] == "7"
+    assert result["low_power_codes_checked"] == "5"
     assert result["mode_changes_wrong"] == "0"
     assert float(result["fast_code_255_out_v"]) == pytest.approx(0.405 + 1.01 * 255 * LSB, abs=1e-5)
     assert float(result["low_power_code_170_out_v"]) == pytest.approx(0.397 + 0.995 * 170 * LSB, abs=1e-5)
@@ -132,10 +133,41 @@ def test_mode_change_settling_times(tmp_path):
 
 @pytest.mark.parametrize("taus", [{0: 5e-9, 4: 9e-9}, {0: 9e-9, 4: 5e-9}])
 def test_slowest_mode_change_in_either_order(tmp_path, taus):
-    codes = [(255, 1), (0, 1), (255, 1), (0, 0), (255, 1), (0, 0)]
+    codes = [(255, 1), (0, 1), (255, 1), (0, 0), (255, 1), (0, 0), (0, 1), (0, 0)]
     result = figures(tmp_path, dac_wave(codes=codes, taus=taus))
     expected = settled_ns(9e-9, 0.397, 0.405 + 1.01 * 255 * LSB)
     assert float(result["mode_change_rise_ns"]) == pytest.approx(expected, abs=0.6)
+
+
+def test_mode_alone_moves_by_the_transfer_of_each_mode(tmp_path):
+    result = figures(tmp_path, dac_wave())
+    low_power = 0.397 + 0.995 * 170 * LSB
+    fast = 0.405 + 1.01 * 170 * LSB
+    assert float(result["mode_only_rise_disturbance_mv"]) == pytest.approx((fast - low_power) * 1e3, abs=1e-3)
+    assert float(result["mode_only_fall_disturbance_mv"]) == pytest.approx((low_power - fast) * 1e3, abs=1e-3)
+    assert float(result["mode_only_rise_recovery_ns"]) == pytest.approx(settled_ns(5e-9, low_power, fast), abs=0.6)
+    assert float(result["mode_only_fall_recovery_ns"]) == pytest.approx(settled_ns(20e-9, fast, low_power), abs=0.6)
+
+
+@pytest.mark.parametrize("ring, peak", [(4e-3, 4e-3), (-6e-3, -6e-3)])
+def test_mode_alone_keeps_the_sign_of_its_largest_excursion(tmp_path, ring, peak):
+    # the same transfer in both modes, and a ring on the FAST-only hold
+    codes = [(255, 1), (0, 0), (255, 0), (255, 1), (255, 0)]
+    transfer = {1: TRANSFER[0], 0: TRANSFER[0]}
+    time, out, columns = dac_wave(codes=codes, transfer=transfer)
+    loads, _ = schedule(codes)
+    start, stop = loads[3][0], loads[4][0]
+    hold = (time >= start) & (time < stop)
+    out[hold] += ring * np.exp(-(time[hold] - start) / 20e-9) * np.cos(2 * np.pi * 20e6 * (time[hold] - start))
+    result = figures(tmp_path, (time, out, columns))
+    assert float(result["mode_only_rise_disturbance_mv"]) == pytest.approx(peak * 1e3, rel=0.05)
+    assert float(result["mode_only_fall_disturbance_mv"]) == pytest.approx(0, abs=0.01)
+
+
+def test_schedule_without_a_mode_only_load_fails(tmp_path):
+    codes = [(255, 1), (0, 0), (255, 0)]
+    with pytest.raises(WaveformError, match="FAST high alone"):
+        figures(tmp_path, dac_wave(codes=codes))
 
 
 def test_unsettled_mode_change_with_right_levels_is_wrong(tmp_path):
@@ -194,14 +226,14 @@ def test_supply_without_a_ramp_fails(tmp_path):
 def test_stuck_output_is_all_wrong(tmp_path):
     result = figures(tmp_path, dac_wave(stuck=0.8))
     assert result["reset_wrong"] == "1"
-    assert result["codes_wrong"] == "11"
+    assert result["codes_wrong"] == "13"
 
 
 def test_endpoint_far_from_ideal_fails_its_mode(tmp_path):
     transfer = {1: (0.400, 1.09), 0: TRANSFER[0]}
     result = figures(tmp_path, dac_wave(transfer=transfer))
     assert result["fast_code_255_wrong"] == "1"
-    assert result["codes_wrong"] == "6"
+    assert result["codes_wrong"] == "7"
 
 
 def test_short_last_hold_counts_as_missing(tmp_path):
@@ -218,7 +250,7 @@ def test_reset_state_must_be_code_zero(tmp_path):
 
 
 def test_reset_to_code_255_case_is_one_code_wrong():
-    # reset level at code 255, then fast 255, 0, 255 and low-power 0, 255
+    # reset level at code 255, then fast 255, 0, 255, low-power 0, 255 and the mode alone
     columns = read_wrdata(os.path.join(CASES, "top_reset_255.txt"), required=["out"])
     result = dict(line.split(" = ") for line in top_post.figures(columns))
     assert float(result["reset_out_v"]) == pytest.approx(0.4 + 255 * LSB, abs=1e-5)

@@ -61,8 +61,8 @@ def sparse_grid(end):
     return np.unique(np.concatenate((coarse, coarse + EDGE)))
 
 
-def write(path, time, out, columns, drop=(), digits=9):
-    names = ["out", "clk", "rst_n", "load", "fast"] + BITS + ["vdd"]
+def write(path, time, out, columns, drop=(), digits=9, extra=()):
+    names = ["out", "clk", "rst_n", "load", "fast"] + BITS + ["vdd"] + list(extra)
     names = [name for name in names if name not in drop]
     table = np.column_stack([time, out] + [columns[name] for name in names[1:]])
     header = " ".join(["time"] + [f"v({name})" for name in names])
@@ -96,9 +96,10 @@ def write_cases(folder):
     half = steps(time, loads, 0.4, lambda code: 0.4 + code * LSB / 2, [10e-9] * 3)
     write(os.path.join(folder, "settle_half_step.txt"), time, half, columns, digits=6)
 
-    # reset level at code 255, then fast 255, 0, 255 and low-power 0, 255
+    # reset level at code 255, then fast 255, 0, 255, low-power 0, 255 and
+    # the mode alone at code 255, high and back
     loads, start = [], 705e-9
-    for code, fast in [(255, 1), (0, 1), (255, 1), (0, 0), (255, 0)]:
+    for code, fast in [(255, 1), (0, 1), (255, 1), (0, 0), (255, 0), (255, 1), (255, 0)]:
         loads.append((start, code, fast))
         start += 150e-9 if fast else 500e-9
     time = sparse_grid(start)
