@@ -4,6 +4,7 @@
 
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -78,30 +79,106 @@ def echo(name, expression):
 # Ladder
 #------------------------------------------------------------------------------
 
+REFERENCE_PORTS = ("vrefh", "vrefl")
+RAILS = {"vdd", "vss", "0"}
+
+
+@dataclass
+class LegSwitch:
+    """One leg switch: the parallel fingers of a transistor, taken as one device."""
+    fingers: list
+
+    @property
+    def name(self):
+        return self.fingers[0].name
+
+    def gate(self):
+        return self.fingers[0].gate()
+
+    def ends(self):
+        return sorted(self.fingers[0].diffusions())
+
+    def reference(self):
+        return next(end for end in self.ends() if end in REFERENCE_PORTS)
+
+    def lines(self):
+        """Model and parameters of each finger, as an instance line ends."""
+        return tuple(f"{finger.model} " + " ".join(f"{key}={value}" for key, value in sorted(finger.params.items()))
+                     for finger in self.fingers)
+
+
+def leg_switches(devices):
+    """Transistors with exactly one diffusion on VREFH or VREFL, parallel fingers merged.
+
+    Drivers and gates, drawn as kit cells or extracted as bare transistors,
+    touch neither reference, and a dummy with both diffusions on one
+    reference is no switch."""
+    groups = {}
+    for device in devices:
+        if not device.is_fet():
+            continue
+        ends = (device.nodes[0].lower(), device.nodes[2].lower())
+        if sum(end in REFERENCE_PORTS for end in ends) != 1:
+            continue
+        groups.setdefault((device.kind, device.gate(), frozenset(ends)), []).append(device)
+    return [LegSwitch(fingers) for fingers in groups.values()]
+
+
+def ladder_units(resistors, switches, ports):
+    """The ladder's units without its dummies.
+
+    A dummy has both ends on one net or on the rails, or an end that no
+    other unit, switch or port reaches. Leaving one out can leave its
+    neighbour dangling, so the search repeats until nothing changes."""
+    units = list(resistors)
+    while True:
+        touches = {}
+        for unit in units:
+            for node in unit.nodes[:2]:
+                touches[node.lower()] = touches.get(node.lower(), 0) + 1
+        for switch in switches:
+            for node in switch.ends():
+                touches[node] = touches.get(node, 0) + len(switch.fingers)
+
+        def dummy(unit):
+            a, b = (node.lower() for node in unit.nodes[:2])
+            if a == b or {a, b} <= RAILS:
+                return True
+            return any(touches[node] == 1 and node not in ports for node in (a, b))
+
+        kept = [unit for unit in units if not dummy(unit)]
+        if len(kept) == len(units):
+            return kept
+        units = kept
+
+
 def ladder_devices(circuits):
     ladder = subcircuit(circuits, "wl_ladder")
     if [port.upper() for port in ladder.ports] != LADDER_PORTS:
         raise SpiceError(f"wl_ladder ports are {ladder.ports}, expected {LADDER_PORTS}")
-    units = [d for d in ladder.devices if "res_high_po" in d.kind]
-    switches = [d for d in ladder.devices if d.is_fet()]
+    switches = leg_switches(ladder.devices)
+    resistors = [d for d in ladder.devices if "res_high_po" in d.kind]
+    units = ladder_units(resistors, switches, {port.lower() for port in ladder.ports})
     if not units or not switches:
         raise SpiceError("wl_ladder holds no res_high_po units or no nfet switches")
     return units, switches
 
 
 def unit_size(device):
+    """Model, width and length of a unit. An extracted unit names its width in the model."""
+    fixed = re.search(r"res_high_po_(\d+)p(\d+)$", device.kind)
     try:
-        return float(device.params["w"]), float(device.params["l"])
+        width = float(f"{fixed.group(1)}.{fixed.group(2)}") if fixed else float(device.params["w"])
+        return device.kind, width, float(device.params["l"])
     except (KeyError, ValueError):
         raise SpiceError(f"unit {device.name} has no plain w and l") from None
 
 
-def switch_reference(device):
-    ports = {"vrefh", "vrefl"}
-    ends = device.diffusions() & ports
-    if len(ends) != 1:
-        raise SpiceError(f"switch {device.name} does not connect one reference port")
-    return ends.pop()
+def unit_line(size):
+    model, width, length = size
+    if re.search(r"res_high_po_\d+p\d+$", model):
+        return f"{model} l={length}"
+    return f"{model} w={width} l={length}"
 
 
 LADDER_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 85, 170]
@@ -114,8 +191,8 @@ def ladder_deck(corner, header, netlist, units, switches):
             f"Vrl rl 0 {corner.vrefl}", f"Rrl rl VREFL {REFERENCE_OHMS}"]
     body += [f"Vd{bit} D{bit} 0 0" for bit in range(8)]
     body.append("Xl D7 D6 D5 D4 D3 D2 D1 D0 VREFH VREFL LADDER VDD 0 wl_ladder")
-    for number, (w, l) in enumerate(sizes):
-        body += [f"Vu{number} u{number} 0 0.1", f"Xu{number} u{number} 0 0 sky130_fd_pr__res_high_po w={w} l={l}"]
+    for number, size in enumerate(sizes):
+        body += [f"Vu{number} u{number} 0 0.1", f"Xu{number} u{number} 0 0 {unit_line(size)}"]
     body += [".control", "set num_threads=1"]
     for code in LADDER_CODES:
         for bit in range(8):
@@ -123,9 +200,9 @@ def ladder_deck(corner, header, netlist, units, switches):
         body.append("op")
         body.append(echo(f"ladder_c{code}", "v(ladder)"))
         for switch in switches:
-            key = switch.name.lower()
-            body.append(echo(f"gds_{key}_c{code}", device_value("xl", switch, "gds")))
-            body.append(echo(f"vgs_{key}_c{code}", device_value("xl", switch, "vgs")))
+            for finger in switch.fingers:
+                body.append(echo(f"gds_{finger.name.lower()}_c{code}", device_value("xl", finger, "gds")))
+            body.append(echo(f"vgs_{switch.name.lower()}_c{code}", device_value("xl", switch.fingers[0], "vgs")))
     for number in range(len(sizes)):
         body.append(echo(f"unit_ohms_{number}", f"0.1/abs(i(vu{number}))"))
     body += [".endc"]
@@ -133,42 +210,43 @@ def ladder_deck(corner, header, netlist, units, switches):
 
 
 def spread_deck(corner, header_text, sizes, classes, copies=MONTE_CARLO_COPIES):
-    """Seeded mismatch copies of each unit size and each switch kind, biased as in the ladder."""
+    """Seeded mismatch copies of each unit size and each switch kind, biased as in the ladder.
+
+    A switch of several fingers is copied whole, so its sigma is that of
+    its fingers in parallel."""
     body = [f"Vvdd VDD 0 {corner.vdd}", "Vu U 0 0.1"]
-    for number, (w, l) in enumerate(sizes):
+    for number, size in enumerate(sizes):
         for copy in range(copies):
             body += [f"Vmu{number}_{copy} U u{number}_{copy} 0",
-                     f"Xu{number}_{copy} u{number}_{copy} 0 0 sky130_fd_pr__res_high_po w={w} l={l}"]
-    for number, (line, volts) in enumerate(classes):
+                     f"Xu{number}_{copy} u{number}_{copy} 0 0 {unit_line(size)}"]
+    for number, (lines, volts) in enumerate(classes):
         body += [f"Vs{number} s{number} 0 {volts}", f"Vd{number} d{number} 0 {volts + 1e-3}"]
         for copy in range(copies):
-            body.append(f"Xs{number}_{copy} d{number} VDD s{number} 0 {line}")
+            for finger, line in enumerate(lines):
+                body.append(f"Xs{number}_{copy}_{finger} d{number} VDD s{number} 0 {line}")
     body += [".control", "set num_threads=1", "op"]
     for number in range(len(sizes)):
         for copy in range(copies):
             body.append(echo(f"r{number}_{copy}", f"0.1/abs(i(vmu{number}_{copy}))"))
-    for number in range(len(classes)):
+    for number, (lines, _) in enumerate(classes):
         for copy in range(copies):
-            body.append(echo(f"g{number}_{copy}",
-                             f"@m.xs{number}_{copy}.m{classes[number][0].split()[0].lower()}[gds]"))
+            total = " + ".join(f"@m.xs{number}_{copy}_{finger}.m{line.split()[0].lower()}[gds]"
+                               for finger, line in enumerate(lines))
+            body.append(echo(f"g{number}_{copy}", total))
     body += [".endc"]
     return "\n".join(["model spread: seeded mismatch of units and switches", header_text,
                       "\n".join(body), ".end", ""])
 
 
-def read_ladder(corner, header, netlist, circuits, folder):
-    """The ladder as the model solves it, with every resistance from ngspice at the corner."""
-    units, switches = ladder_devices(circuits)
-    text, sizes = ladder_deck(corner, header, netlist, units, switches)
-    values = run_deck(text, folder, "ladder")
-
+def ladder_model(corner, values, units, switches, sizes):
+    """The ladder as the model solves it, from the values that the ladder deck printed."""
     unit_ohms = dict(zip(sizes, need(values, [f"unit_ohms_{n}" for n in range(len(sizes))], "ladder")))
 
     # Which bit moves each switch, found from the single-bit codes
     half = corner.vdd / 2
     state = {}
     for code in LADDER_CODES:
-        state[code] = np.array([values[f"vgs_{s.name.lower()}_c{code}"] > half for s in switches])
+        state[code] = np.array(need(values, [f"vgs_{s.name.lower()}_c{code}" for s in switches], "ladder")) > half
     controls = []
     for index, switch in enumerate(switches):
         moved = [bit for bit in range(8) if state[1 << bit][index] != state[0][index]]
@@ -186,10 +264,10 @@ def read_ladder(corner, header, netlist, circuits, folder):
     for index, switch in enumerate(switches):
         bit, on_when = controls[index]
         on_code = next(code for code in LADDER_CODES if state[code][index])
-        gds = values[f"gds_{switch.name.lower()}_c{on_code}"]
+        gds = sum(need(values, [f"gds_{finger.name.lower()}_c{on_code}" for finger in switch.fingers], "ladder"))
         if gds <= 0:
             raise SpiceError(f"switch {switch.name} has no conductance when on")
-        a, b = sorted(switch.diffusions())
+        a, b = switch.ends()
         model_switches.append(Switch(switch.name, a, b, 1.0 / gds, bit=bit, on_when=on_when))
 
     model_units = [Branch(u.name, u.nodes[0].lower(), u.nodes[1].lower(), unit_ohms[unit_size(u)])
@@ -202,7 +280,16 @@ def read_ladder(corner, header, netlist, circuits, folder):
     for code in LADDER_CODES:
         if not np.array_equal(ladder.closed(code), state[code]):
             raise SpiceError(f"the bit of each switch does not explain the states at code {code}")
-    simulated = np.array([values[f"ladder_c{code}"] for code in LADDER_CODES])
+    simulated = np.array(need(values, [f"ladder_c{code}" for code in LADDER_CODES], "ladder"))
+    return ladder, simulated
+
+
+def read_ladder(corner, header, netlist, circuits, folder):
+    """The ladder as the model solves it, with every resistance from ngspice at the corner."""
+    units, switches = ladder_devices(circuits)
+    text, sizes = ladder_deck(corner, header, netlist, units, switches)
+    values = run_deck(text, folder, "ladder")
+    ladder, simulated = ladder_model(corner, values, units, switches, sizes)
     return ladder, simulated, units, switches, sizes
 
 
@@ -210,9 +297,8 @@ def read_spread(corner, header, ladder, units, switches, sizes, folder):
     """Set the relative sigma of every unit and switch from seeded copies of each kind."""
     classes, kind_of = [], []
     for switch in switches:
-        volts = corner.vrefh if switch_reference(switch) == "vrefh" else corner.vrefl
-        params = " ".join(f"{key}={value}" for key, value in sorted(switch.params.items()))
-        key = (f"{switch.model} {params}", volts)
+        volts = corner.vrefh if switch.reference() == "vrefh" else corner.vrefl
+        key = (switch.lines(), volts)
         if key not in classes:
             classes.append(key)
         kind_of.append(classes.index(key))
@@ -232,7 +318,7 @@ def read_spread(corner, header, ladder, units, switches, sizes, folder):
         branch.sigma = unit_sigma[unit_size(device)]
     for branch, kind in zip(ladder.switches, kind_of):
         branch.sigma = switch_sigma[kind]
-    return unit_sigma, dict(zip((line for line, _ in classes), switch_sigma))
+    return unit_sigma, dict(zip((" + ".join(lines) for lines, _ in classes), switch_sigma))
 
 
 #------------------------------------------------------------------------------
@@ -526,20 +612,21 @@ def ladder_step_deck(corner, header, netlist, input_f):
                 "\n".join(body))
 
 
-def dac_step_deck(corner, header, netlist):
-    """The whole DAC, fast mode, code 0 to 255 and back into 4 pF, from a VDD ramp."""
-    first, hold = STEP_FIRST, STEP_HOLD
+def dac_step_deck(corner, header, netlist, fast=1, hold=STEP_HOLD):
+    """The whole DAC, code 0 to 255 and back into 4 pF in one mode, from a VDD ramp."""
+    first = STEP_FIRST
+    name = "fast" if fast else "low_power"
     body = [f"Vvdd VDD 0 PWL(0 0 100n {corner.vdd})",
             f"Vrh rh 0 {corner.vrefh}", f"Rrh rh VREFH {REFERENCE_OHMS}",
             f"Vrl rl 0 {corner.vrefl}", f"Rrl rl VREFL {REFERENCE_OHMS}",
             f"Iib 0 IBIAS {corner.ibias}"]
-    body += logic_sources(corner.vdd, first, hold, reset_end=200e-9)
+    body += logic_sources(corner.vdd, first, hold, reset_end=200e-9, fast=fast)
     body += ["Xdac VDD 0 VREFH VREFL IBIAS CLK RST_N LOAD",
              "+ CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 FAST PD OUT wl_dac",
              f"Cload OUT 0 {LOAD_F}",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save OUT CLK RST_N LOAD FAST {' '.join(f'CODE{bit}' for bit in range(7, -1, -1))} VDD",
              f"tran 0.5n {first + 3 * hold:.6g}",
-             f"wrdata dac_wave.txt v(OUT) {LOGIC_SAVE}", ".endc"]
-    return deck("model step: wl_dac fast mode, code 0 to 255 and back, 4 pF", header, netlist,
+             f"wrdata dac_{name}_wave.txt v(OUT) {LOGIC_SAVE}", ".endc"]
+    return deck(f"model step: wl_dac {name} mode, code 0 to 255 and back, 4 pF", header, netlist,
                 "\n".join(body), parents=True)

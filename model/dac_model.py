@@ -122,8 +122,10 @@ def run(environ):
     corner = blocks.Corner(environ)
     circuits = read_subcircuits(netlist)
 
-    # The whole DAC step is the longest run, so it goes first, in the background
-    dac = Run(blocks.dac_step_deck(corner, header, netlist), folder, "dac_step")
+    # The whole DAC steps are the longest runs, so they go first, in the background
+    dac = {1: Run(blocks.dac_step_deck(corner, header, netlist, fast=1), folder, "dac_step_fast"),
+           0: Run(blocks.dac_step_deck(corner, header, netlist, fast=0, hold=LOW_POWER_WINDOW), folder,
+                  "dac_step_low_power")}
 
     ladder_model, simulated, units, switches, sizes = blocks.read_ladder(corner, header, netlist, circuits, folder)
     solved = ladder.solve(ladder_model, codes=blocks.LADDER_CODES)[0]
@@ -161,12 +163,19 @@ def run(environ):
                              window=blocks.STEP_HOLD)
     model_low = model_steps({"rise": buffers[0, 0.6][0], "fall": buffers[0, 0.2][0]}, wave,
                             window=LOW_POWER_WINDOW)
-    dac.finish()
-    mode, transistor_found = steps(read_wrdata(folder / "dac_wave.txt", required=["out"]))
-    if mode != 1:
-        raise ModelError("the transistor step did not run in fast mode")
-    transistor = worst_by_direction([(direction, seconds) for direction, seconds, _ in transistor_found])
-    error, errors = settle_error(model_fast, transistor)
+    transistor = {}
+    for fast_mode, name in ((1, "fast"), (0, "low_power")):
+        dac[fast_mode].finish()
+        mode, found = steps(read_wrdata(folder / f"dac_{name}_wave.txt", required=["out"]))
+        if mode != fast_mode:
+            raise ModelError(f"the transistor step did not run in {name.replace('_', '-')} mode")
+        transistor[name] = worst_by_direction([(direction, seconds) for direction, seconds, _ in found])
+    error, errors = settle_error(model_fast, transistor["fast"])
+    error_low, errors_low = settle_error(model_low, transistor["low_power"])
+
+    # Transfer of the buffer in each mode, at the ladder's mid level
+    transfer = {name: buffer_transfer(parameters, extra["out_v"])
+                for name, parameters, extra in (("fast", fast, fast_extra), ("low_power", slow, slow_extra))}
 
     # Noise, both modes, ladder at mid code
     ladder_ohms = ladder.output_resistance(ladder_model, NOISE_CODE)
@@ -187,13 +196,26 @@ def run(environ):
         "settle_error_pct":          error,
         "settle_error_rise_pct":     errors["rise"],
         "settle_error_fall_pct":     errors["fall"],
-        "transistor_settle_ns":      max(transistor.values()) * 1e9,
-        "transistor_rise_ns":        transistor["rise"] * 1e9,
-        "transistor_fall_ns":        transistor["fall"] * 1e9,
+        "transistor_settle_ns":      max(transistor["fast"].values()) * 1e9,
+        "transistor_rise_ns":        transistor["fast"]["rise"] * 1e9,
+        "transistor_fall_ns":        transistor["fast"]["fall"] * 1e9,
         "model_settle_ns":           max(model_fast.values()) * 1e9,
         "model_rise_ns":             model_fast["rise"] * 1e9,
         "model_fall_ns":             model_fast["fall"] * 1e9,
-        "model_low_power_ns":        max(model_low.values()) * 1e9,
+        "settle_error_low_power_pct":      error_low,
+        "settle_error_low_power_rise_pct": errors_low["rise"],
+        "settle_error_low_power_fall_pct": errors_low["fall"],
+        "transistor_low_power_ns":         max(transistor["low_power"].values()) * 1e9,
+        "transistor_low_power_rise_ns":    transistor["low_power"]["rise"] * 1e9,
+        "transistor_low_power_fall_ns":    transistor["low_power"]["fall"] * 1e9,
+        "model_low_power_ns":              max(model_low.values()) * 1e9,
+        "model_low_power_rise_ns":         model_low["rise"] * 1e9,
+        "model_low_power_fall_ns":         model_low["fall"] * 1e9,
+        "model_buffer_gain_fast":          transfer["fast"][0],
+        "model_buffer_gain_low_power":     transfer["low_power"][0],
+        "model_buffer_offset_fast_mv":     transfer["fast"][1] * 1e3,
+        "model_buffer_offset_low_power_mv": transfer["low_power"][1] * 1e3,
+        "buffer_mode_shift_mv":            (fast_extra["out_v"] - slow_extra["out_v"]) * 1e3,
         "ladder_settle_ns":          max(ladder_alone.values()) * 1e9,
         "model_pm_fast_deg":         pm_fast,
         "model_pm_low_power_deg":    pm_low,
@@ -222,8 +244,9 @@ def run(environ):
         "buffer_levels": {f"{'fast' if mode else 'low_power'}_{level}": value[0].as_dict()
                           for (mode, level), value in buffers.items()},
         "buffer_gain": gain, "buffer_offset_v": offset,
+        "buffer_transfer": {name: {"gain": value[0], "offset_v": value[1]} for name, value in transfer.items()},
         "buffer_gain_sigma": gain_sigma, "buffer_offset_sigma_v": offset_sigma,
-        "unit_sigma": {f"{w}x{l}": value for (w, l), value in unit_sigma.items()},
+        "unit_sigma": {f"{w}x{l}": value for (_, w, l), value in unit_sigma.items()},
         "switch_sigma": switch_sigma,
         "ladder": {"units": [vars(u) for u in ladder_model.units],
                    "switches": [vars(s) for s in ladder_model.switches],

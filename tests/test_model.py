@@ -3,6 +3,7 @@
 #==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -713,3 +714,85 @@ def test_output_noise_of_a_white_input_through_one_pole():
                                     points=4000)
     expected = math.sqrt(4 * 1e-16 * corner * math.atan(10e6 / corner))
     assert rms == pytest.approx(expected, rel=0.02)
+
+
+#------------------------------------------------------------------------------
+# Flat extracted ladder
+#------------------------------------------------------------------------------
+
+FLAT_LADDER = Path(__file__).parent / "cases" / "ladder_flat.spice"
+SCHEMATIC_LADDER = Path(__file__).resolve().parents[1] / "spice" / "wl_ladder.spice"
+SWITCH_OHMS = {"vrefh": 21.7, "vrefl": 21.8}
+UNIT_OHMS = 17.4e3
+
+
+def ladder_values(corner, units, switches, sizes):
+    """What the ladder deck would print: each finger's share of the switch
+    conductance, and each switch on where its gate's bit says so."""
+    values = {f"unit_ohms_{number}": UNIT_OHMS for number in range(len(sizes))}
+    for code in blocks.LADDER_CODES:
+        values[f"ladder_c{code}"] = 0.0
+        for switch in switches:
+            gate = re.search(r"d([pn])(\d)$", switch.gate())
+            if gate:
+                high = (code >> int(gate.group(2))) & 1
+                on = high if gate.group(1) == "p" else not high
+            else:
+                on = switch.gate() == "vdd"
+            values[f"vgs_{switch.name.lower()}_c{code}"] = corner.vdd if on else 0.0
+            for finger in switch.fingers:
+                values[f"gds_{finger.name.lower()}_c{code}"] = \
+                    1 / (SWITCH_OHMS[switch.reference()] * len(switch.fingers))
+    return values
+
+
+def model_of(path, corner):
+    units, switches = blocks.ladder_devices(read_subcircuits(path))
+    sizes = sorted({blocks.unit_size(unit) for unit in units})
+    model, _ = blocks.ladder_model(corner, ladder_values(corner, units, switches, sizes), units, switches, sizes)
+    return model, units, switches, sizes
+
+
+FLAT_CORNER = SimpleNamespace(vdd=1.8, vrefh=0.6, vrefl=0.2)
+
+
+def test_flat_ladder_keeps_units_and_leg_switches_only():
+    _, units, switches, sizes = model_of(FLAT_LADDER, FLAT_CORNER)
+    assert len(units) == 25
+    assert not {"X0", "X211"} & {unit.name for unit in units}
+    assert sizes == [("sky130_fd_pr__res_high_po_2p85", 2.85, 151.0)]
+    assert len(switches) == 17
+    fingers = sorted((switch.reference(), len(switch.fingers), sum(float(f.params["w"]) for f in switch.fingers))
+                     for switch in switches)
+    assert fingers == [("vrefh", 3, 150.0)] * 8 + [("vrefl", 1, 45.0)] + [("vrefl", 2, 45.0)] * 8
+
+
+def test_flat_ladder_merges_fingers_into_one_switch():
+    model, _, _, _ = model_of(FLAT_LADDER, FLAT_CORNER)
+    ohms = sorted(round(switch.ohms, 6) for switch in model.switches)
+    assert ohms == [21.7] * 8 + [21.8] * 9
+    bits = sorted((switch.bit, switch.on_when, switch.b if switch.a in blocks.REFERENCE_PORTS else switch.a)
+                  for switch in model.switches)
+    assert bits[0] == (-1, 1, "x_swt")
+    assert [(bit, on) for bit, on, _ in bits[1:]] == [(bit, on) for bit in range(8) for on in (0, 1)]
+
+
+def test_flat_ladder_solves_as_the_schematic():
+    flat, _, _, _ = model_of(FLAT_LADDER, FLAT_CORNER)
+    schematic, _, _, _ = model_of(SCHEMATIC_LADDER, FLAT_CORNER)
+    flat_levels = ladder.solve(flat)[0]
+    assert np.allclose(flat_levels, ladder.solve(schematic)[0], rtol=0, atol=1e-12)
+    step = (FLAT_CORNER.vrefh - FLAT_CORNER.vrefl) / 256
+    assert np.all(np.diff(flat_levels) > 0.9 * step)
+    assert np.all(np.diff(flat_levels) < 1.1 * step)
+
+
+def test_flat_ladder_with_a_finger_unread_fails():
+    units, switches = blocks.ladder_devices(read_subcircuits(FLAT_LADDER))
+    sizes = sorted({blocks.unit_size(unit) for unit in units})
+    values = ladder_values(FLAT_CORNER, units, switches, sizes)
+    finger = switches[1].fingers[2].name.lower()
+    for code in blocks.LADDER_CODES:
+        del values[f"gds_{finger}_c{code}"]
+    with pytest.raises(SpiceError, match="printed no"):
+        blocks.ladder_model(FLAT_CORNER, values, units, switches, sizes)
