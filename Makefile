@@ -19,7 +19,7 @@ CROSS_CORNERS := tt slow slow_cold fast \
                  ss_1v62_85c_rc_low ff_1v98_m20c_rc_high \
                  sf_1v62_m20c sf_1v62_85c fs_1v62_m20c fs_1v62_85c
 CROSS_BENCHES := ladder_step linearity headroom_op open_loop feedback_ac \
-                 loop_gain settle_fast settle_low_power register_step
+                 loop_gain settle_fast settle_low_power register_step mode_step
 
 .PHONY: all setup netlist layout test tt review crossings plots datasheet model-records clean
 .DELETE_ON_ERROR:
@@ -85,6 +85,7 @@ review: netlist layout
 	$(SIGNOFF) sim $(REVIEW) ota_op --schematic --corner tt,slow -j 2 --out $(REVIEW_OUT)/ota_op || status=1; \
 	$(SIGNOFF) sim $(REVIEW) buffer_step --corner tt,slow -j 2 --out $(REVIEW_OUT)/buffer_step || status=1; \
 	$(SIGNOFF) sim $(REVIEW) register_step --corner tt --out $(REVIEW_OUT)/register_step || status=1; \
+	$(SIGNOFF) sim $(REVIEW) bias_pd --corner tt,ff_1v98_85c -j 2 --out $(REVIEW_OUT)/bias_pd || status=1; \
 	$(MAKE) design/hybrid_design.txt || status=1; \
 	exit $$status
 

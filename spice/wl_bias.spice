@@ -15,17 +15,59 @@ XMR   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=8
 * One unit always on, three more in fast mode, so the ratio is exactly 4.
 * Units are 5% narrower than the reference units to take out the gain of the
 * PMOS mirrors, whose outputs sit at a higher Vsd than the VBP diode.
-XMM0  VBP  IBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
+XMM0  VBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
 + ad=0.551 as=0.551 pd=4.38 ps=4.38
 XMM1  VBP  GF    VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2 m=3
 + ad=0.551 as=0.551 pd=4.38 ps=4.38
 
-* Mode switch on the gates of the three fast units
-XSWP  IBIAS FASTQ GF  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Mode switch on the gates of the three fast units. XSWP passes about 0.74 V
+* at slow_cold, and at 0.42 um it left GF 100 ns behind FASTQ there.
+XSWP  GM   FASTQ GF   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSWN  GF   FASTB VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XINV  FASTQ VSS VSS VDD VDD FASTB sky130_fd_sc_hd__inv_2
+
+*------------------------------------------------------------------------------
+* Mode-change boost
+*------------------------------------------------------------------------------
+
+* One-shot on the rising FASTQ edge, about 7 ns at tt and 13 ns at slow_cold.
+* The RC ramps slower at the slow corners, where every step is larger.
+XDI1  FASTQ VSS VSS VDD VDD DB1 sky130_fd_sc_hd__inv_1
+XRD   DB1  DR   VSS  sky130_fd_pr__res_high_po w=0.35 l=35
+XCD   DR   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XDN   FASTQ DR  VSS VSS VDD VDD PB sky130_fd_sc_hd__nand2_1
+XDI2  PB   VSS VSS VDD VDD P sky130_fd_sc_hd__inv_1
+
+* Each boost is a current set by its own bias level and joins its node for the
+* pulse only, so every node ends on its diode. The switches sit on the drain
+* side: at the source, the switched source kicked VBP up and VBN down through
+* Cgs before the boost began.
+
+* Twelve master units, 30 uA into the VBP diode's 4.5 pF of gate
+XMBP  DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2 m=12
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XSBP  VBP  PB   DBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Two PMOS units, about 20 uA into the 3.3 pF of M6 and the VBN diode
+XMBN  DBN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=1
++ ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSBN  VBN  P    DBN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VBNC and VBPC each move about 0.22 V between modes against their
+* decoupling, and their slow tails moved the folding and cascode nodes, and
+* so OUT through Ca and Cs, for 100 ns after the boost of VBP and VBN alone.
+XMBC  DBC  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=1
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSBC  VBNC PB   DBC  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD  DBD  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=30 l=2
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
+XSBD  VBPC PB   DBD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------------------
 * PMOS bias, VBP
@@ -98,12 +140,41 @@ XCDP  VBPC VDD  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * of the reset state take about 0.5 us to bring up VBP, VBN and then VBPC.
 * While VBN is low, the weak XSUL holds KICK high and XSUP pulls VBP down,
 * so every mirror starts at once. Once VBN is up, XSUD holds KICK within
-* 25 mV of VSS and XSUP is off.
-XSUL  KICK VSS  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20
+* 25 mV of VSS and XSUP is off. XSUS cuts XSUL in power-down, so that
+* clamping KICK costs no current.
+XSUS  SUL  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUL  KICK VSS  SUL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUD  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 XSUP  VBP  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+*------------------------------------------------------------------------------
+* Power-down
+*------------------------------------------------------------------------------
+
+* The master gates are taken from IBIAS through XSMP, 2 um wide because the
+* boost units load GM at the end of each pulse.
+XPDI  PD   VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_1
+XSMP  IBIAS PDB GM  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSMN  GM   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Levels to their off rails
+XPVP  VBP  PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPVC  VBPC PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPVN  VBN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPVNC VBNC PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* KICK held low, or XSUP would pull VBP against XPVP
+XPKC  KICK PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
@@ -118,5 +189,16 @@ CWGF   GF    VSS  2f
 CWFQB  FASTB VSS  2f
 CWSPL  SPL   VSS  2f
 CWKICK KICK  VSS  2f
+CWGM   GM    VSS  3f
+CWDB1  DB1   VSS  2f
+CWDR   DR    VSS  2f
+CWP    P     VSS  3f
+CWPB   PB    VSS  4f
+CWDBP  DBP   VSS  2f
+CWDBN  DBN   VSS  2f
+CWDBC  DBC   VSS  2f
+CWDBD  DBD   VSS  2f
+CWSUL  SUL   VSS  1f
+CWPDB  PDB   VSS  4f
 
 .ends wl_bias
