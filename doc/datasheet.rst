@@ -13,14 +13,16 @@ wicker-ladder is an 8-bit voltage-output DAC for the column readout of a CMOS
 image sensor on SKY130. It sets the column ADC reference and injects test
 levels into a 4 pF column line. A code register drives a voltage-mode R-2R
 ladder of res_high_po units between VREFL and VREFH through nfet_01v8 leg
-switches, each driven by two sky130_fd_sc_hd inverters. A two-stage buffer
+switches, each driven by two sky130_fd_sc_hd inverters behind a
+break-before-make pair of kit gates. A two-stage buffer
 drives the line in a non-inverting gain of two. Its first stage is a
 PMOS-input folded cascode with a low-voltage cascode mirror, its second stage
 a class-A common-source stage, and it is compensated by hybrid cascode
 compensation: two equal MIM capacitors run to OUT, Ca from the signal-side
 folding node and Cs from the mirror-side cascode node. The FAST input selects
 the fast mode for per-row updates or the low-power mode, in which every bias
-current is a quarter of its fast-mode value, for slow calibration levels.
+current is a quarter of its fast-mode value, for slow calibration levels. The
+PD input powers the whole DAC down and keeps the stored code and mode.
 
 The output is
 
@@ -35,7 +37,7 @@ The block diagram is shown below.
 
 ::
 
-    CODE[7:0] FAST LOAD CLK RST_N
+    CODE[7:0] FAST LOAD CLK RST_N PD
            |
     +-------------+  D[7:0]  +-----------------+  LADDER   +--------------------+
     | wl_code_reg |--------->| wl_ladder       |---------->| wl_buffer          |--> OUT
@@ -56,16 +58,19 @@ sky130_fd_sc_hd cells.
    * - Block
      - Contents
    * - wl_code_reg
-     - Eight code flops and the mode flop, asynchronous reset
+     - Eight code flops and the mode flop, asynchronous reset, clock gated
+       by PD through the kit's clock-gate cell, D[7:0] held at 0 while PD is
+       high
    * - wl_ladder
      - R-2R ladder of 25 res_high_po units (2.85 x 151 um, 17.4 kohm at
        tt), a VREFH and a VREFL switch for each bit (150 and 45 um wide) with
-       their inverter drivers, and a 2R termination to VREFL through an
-       always-on switch
+       their inverter drivers behind an or2 and a nand2b that break before
+       they make, and a 2R termination to VREFL through an always-on switch
    * - wl_bias
      - 20 uA reference diode, the mode-switched master mirror (ratio 4), the
-       cascode bias levels VBPC and VBNC with their decoupling, and a start-up
-       circuit
+       cascode bias levels VBPC and VBNC with their decoupling, a boost of
+       the bias nodes at the rising mode edge, power-down switches on every
+       bias node, and a start-up circuit
    * - wl_ota
      - Folded-cascode first stage (lvt input pair, 2 x 96 um), class-A
        second stage, Ca = Cs = 0.69 pF, drawn and extracted
@@ -111,6 +116,9 @@ levels referred to VSS.
    * - FAST
      - in
      - 1 selects the fast mode
+   * - PD
+     - in
+     - 1 powers the DAC down; asynchronous, needs no clock to sleep or wake
    * - OUT
      - analog out
      - 0.4 to 1.2 V into 4 pF
@@ -187,9 +195,10 @@ and holds them otherwise. Its function is given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 24 24 24
+   :widths: 12 10 12 22 22 22
 
    * - RST_N
+     - PD
      - LOAD
      - CLK
      - D[7:0]
@@ -197,34 +206,70 @@ and holds them otherwise. Its function is given in the table below.
    * - 0
      - x
      - x
+     - x
      - 0
      - 0 (low-power mode)
    * - 1
+     - 0
      - 1
      - rising edge
      - CODE
      - FAST
    * - 1
      - 0
+     - 0
      - rising edge
      - held
+     - held
+   * - 1
+     - 1
+     - x
+     - x
+     - 0, code held
      - held
 
 The mode changes only through a load, so a change of FAST alone does nothing.
 RST_N must be held low while VDD ramps up, because the flops have no
-power-on reset of their own.
+power-on reset of their own. PD is asynchronous. While it is high the
+register's clock is stopped by the kit's latch-based clock gate, so loads are
+ignored, and D[7:0] reads 0, so every leg sits at VREFL and no current flows
+between the references. The stored code appears on D[7:0] as soon as PD
+falls, before any clock edge. PD is timed like the other inputs, and a PD
+driven from another clock must not change in a cycle that loads, because a
+late enable can shorten the gated clock pulse.
 
 After power-up the bias block starts through its own start-up branch, and
 OUT settles at code 0 (0.4 V) in the low-power mode. A mode change moves
 every bias current by a factor of four, so a code loaded together with a mode
 change settles more slowly than a step within one mode. The step into the
 low-power mode is the slower of the two, because it settles at low-power
-currents. Section 6 gives both cases at each corner.
+currents. At the rising mode edge a one-shot in wl_bias boosts the master
+current into the bias diodes for 7 to 13 ns, so that a code loaded together
+with FAST 0 to 1 settles within the fast-mode limit. Each bias node ends on
+its own diode level. Sections 5 and 6 give both cases at each corner.
+
+While PD is high every bias current stops. The master mirror's gates go to
+VSS, VBP and VBPC to VDD, VBN and VBNC to VSS, and the start-up branch is
+cut. The output stage is off and OUT falls to VSS through the divider. The
+IBIAS diode keeps sinking the bench current, which is not VDD power. When PD
+falls the bias block restarts through its start-up branch and OUT settles at
+the stored code in the stored mode. Section 7 gives the standby currents and
+the wake-up times.
+
+Each leg of the ladder breaks before it makes, so no current flows from VREFH
+to VREFL through a leg during a code change. On a full-scale step each
+reference pin still carries the charge of the ladder and of the switch gates,
+and its peak is bounded by the source resistance alone. The overlap charge is
+the charge through VREFH on a falling full-scale step (through VREFL on a
+rising one) over 20 ns from the load edge, less the final static current over
+that time and less the same step with both references at that pin's level.
+It is held to 0.5 pC at every corner. Peaks and pin levels are given without
+a limit in section 7.
 
 .. include:: datasheet_results.rst
 
-9 Typical curves
-================
+10 Typical curves
+=================
 
 The curves below come from ``make plots`` (``doc/plot_curves.py``), which runs
 the benches at tt with the extracted core. Their titles name the bench.
@@ -259,7 +304,7 @@ model-records``.
 
    Worst DNL and INL per sample of the model's Monte Carlo, all corners.
 
-10 Layout of the buffer core
+11 Layout of the buffer core
 ============================
 
 wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 72.1 x 71.5 um. The
@@ -276,7 +321,7 @@ only) is simulated for every figure marked extracted.
 
    Layout of wl_ota.
 
-11 Verification and open items
+12 Verification and open items
 ==============================
 
 Every figure above comes from ngspice with the kit's combined device models,

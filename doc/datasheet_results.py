@@ -40,7 +40,18 @@ ROWS = [
     ("output_noise",           "Output noise 1 Hz to 10 MHz (estimate)",    "<= 300",  "uV",  "extracted"),
     ("function_corners",       "Codes wrong through the register",          "0",       "",    "extracted"),
     ("model_agreement",        "Model against transistors, fast settling",  "<= 15",   "%",   "model"),
+    ("model_agreement_low_power", "Model against transistors, low-power settling", "<= 15", "%", "model"),
     ("model_mismatch_yield",   "Model yield, 10,000 samples",               ">= 0.953", "share", "model"),
+    ("mode_change_settling",   "0 to 255 with FAST 0 to 1, settling",       "<= 100",  "ns",  "extracted"),
+    ("mode_change_fall_settling", "255 to 0 with FAST 1 to 0, settling",    "<= 400",  "ns",  "extracted"),
+    ("mode_shift",             "Fast less low-power mode, held code",       "reported", "LSB", "extracted"),
+    ("overlap_charge_fall",    "Overlap charge, falling step, VREFH",       "<= 0.5",  "pC",  "extracted"),
+    ("overlap_charge_rise",    "Overlap charge, rising step, VREFL",        "<= 0.5",  "pC",  "extracted"),
+    ("standby_current_corners", "VDD current, PD high, CLK stopped",        "<= 1 at tt", "uA", "extracted"),
+    ("standby_vrefh_corners",  "VREFH current, PD high",                    "<= 10 at tt", "nA", "extracted"),
+    ("wake_up_fast",           "Wake-up to 1.6 mV, fast mode",              "<= 1000", "ns",  "extracted"),
+    ("wake_up_low_power",      "Wake-up to 1.6 mV, low-power mode",         "<= 1000", "ns",  "extracted"),
+    ("power_down_codes_wrong", "Stored states missed after power-down",     "0",       "",    "extracted"),
 ]
 
 # bench, printed figure, shown name, unit, where it comes from
@@ -49,6 +60,26 @@ EXTRA = [
     ("top",       "mode_change_rise_ns",   "0 to 255 with FAST 0 to 1, settling",          "ns",  "extracted"),
     ("top",       "mode_change_fall_ns",   "255 to 0 with FAST 1 to 0, settling",          "ns",  "extracted"),
     ("loop_gain", "gain_margin_worst_db",  "Gain margin, worst of modes and codes",       "dB",  "extracted"),
+    ("mode_step", "fast_on_peak_mv",       "FAST 0 to 1 alone at code 128, peak",         "mV",  "extracted"),
+    ("mode_step", "fast_on_recover_ns",    "FAST 0 to 1 alone at code 128, recovery",     "ns",  "extracted"),
+    ("mode_step", "fast_off_peak_mv",      "FAST 1 to 0 alone at code 128, peak",         "mV",  "extracted"),
+    ("mode_step", "fast_off_recover_ns",   "FAST 1 to 0 alone at code 128, recovery",     "ns",  "extracted"),
+]
+
+# Power-down and reference pins, by bench: printed figure, shown name, unit
+STANDBY = [
+    ("standby",    "standby_ua",          "VDD current, PD high, CLK stopped",            "uA"),
+    ("standby",    "standby_clock_ua",    "VDD current, PD high, CLK at 100 MHz",         "uA"),
+    ("standby",    "vrefh_standby_na",    "VREFH current, PD high",                       "nA"),
+    ("power_down", "wake_fast_ns",        "Wake-up to 1.6 mV, fast mode",                 "ns"),
+    ("power_down", "wake_low_power_ns",   "Wake-up to 1.6 mV, low-power mode",            "ns"),
+    ("references", "overlap_fall_pc",     "Overlap charge, falling step, VREFH",          "pC"),
+    ("references", "overlap_rise_pc",     "Overlap charge, rising step, VREFL",           "pC"),
+    ("references", "raw_fall_pc",         "Charge through VREFH, falling step",           "pC"),
+    ("references", "peak_vrefh_fall_ma",  "Peak VREFH current, falling step",             "mA"),
+    ("references", "peak_vrefl_rise_ma",  "Peak VREFL current, rising step",              "mA"),
+    ("references", "vrefh_min_fall_v",    "Lowest VREFH at the pin, falling step",        "V"),
+    ("references", "vrefl_max_fall_v",    "Highest VREFL at the pin, falling step",       "V"),
 ]
 
 MODEL = [
@@ -57,7 +88,9 @@ MODEL = [
     ("transistor_fall_ns",        "Fast step 255 to 0, transistors",             "ns"),
     ("model_fall_ns",             "Fast step 255 to 0, model",                   "ns"),
     ("settle_error_pct",          "Settling error, worse step",                  "%"),
+    ("transistor_low_power_ns",   "Low-power settling, transistors",             "ns"),
     ("model_low_power_ns",        "Low-power settling, model",                   "ns"),
+    ("settle_error_low_power_pct", "Low-power settling error, worse step",       "%"),
     ("ladder_settle_ns",          "LADDER alone to 0.8 mV, register and ladder", "ns"),
     ("model_pm_fast_deg",         "Phase margin, fast mode, model",              "deg"),
     ("model_pm_low_power_deg",    "Phase margin, low-power mode, model",         "deg"),
@@ -72,6 +105,9 @@ MODEL = [
     ("model_gain_error_sigma_lsb", "Gain error, sigma",                          "LSB"),
     ("model_noise_fast_uv",       "Output noise, fast mode",                     "uV"),
     ("model_noise_low_power_uv",  "Output noise, low-power mode",                "uV"),
+    ("model_buffer_offset_fast_mv", "Buffer offset at the input, fast mode",     "mV"),
+    ("model_buffer_offset_low_power_mv", "Buffer offset at the input, low-power mode", "mV"),
+    ("buffer_mode_shift_mv",      "Buffer OUT, fast less low-power mode",        "mV"),
 ]
 
 LOGIC = [
@@ -159,7 +195,8 @@ def verdict(run):
 # Writing
 #------------------------------------------------------------------------------
 
-DECIMALS = {"ns": 1, "deg": 1, "dB": 1, "uV": 1, "%": 1, "LSB": 2, "mW": 3}
+DECIMALS = {"ns": 1, "deg": 1, "dB": 1, "uV": 1, "%": 1, "LSB": 2, "mW": 3, "mV": 1, "mA": 2,
+            "uA": 3, "nA": 3, "pC": 3, "V": 3}
 
 
 def number(value, unit="", decimals=None):
@@ -231,8 +268,24 @@ def page(run, label):
         body.append([name, *cells, unit, source])
     lines += table(["Figure", *CORNERS, "Unit", "Source"], body, [44, 9, 9, 9, 9, 6, 10])
 
+    # Power-down and reference pins
+    lines += section("7 Power-down and reference pins")
+    lines += paragraph("The standby bench loads code 255 in fast mode, raises PD and averages the "
+                       "VDD and VREFH currents from 2 us after PD rises, first with CLK running at "
+                       "100 MHz and then with it stopped. The power-down bench starts with PD high "
+                       "from power-up and holds a code through two power-downs, each with a load "
+                       "that must be ignored, and times each wake-up from PD falling. The "
+                       "references bench steps the code 0 to 255 and back through the register "
+                       "with each reference through 10 ohm. The figures come from the same run.")
+    body = []
+    for bench, key, name, unit in STANDBY:
+        cells = [number(single(read_figures(run, bench, corner), key, f"{bench} at {corner}"), unit)
+                 for corner in CORNERS]
+        body.append([name, *cells, unit])
+    lines += table(["Figure", *CORNERS, "Unit"], body, [46, 10, 10, 10, 10, 6])
+
     # Model
-    lines += section("7 Error and noise model")
+    lines += section("8 Error and noise model")
     lines += paragraph("The model (``model/dac_model.py``) solves the ladder's 25 units and 17 switches "
               "nodally with their mismatch, takes the buffer's offset, gain and finite open-loop "
               "gain, and steps a large-signal form of the hybrid cascode loop with slewing. Its "
@@ -249,7 +302,7 @@ def page(run, label):
     lines += table(["Figure", *CORNERS, "Unit"], body, [46, 10, 10, 10, 10, 6])
 
     # Register
-    lines += section("8 Register verification and timing")
+    lines += section("9 Register verification and timing")
     lines += paragraph("The register is checked in Icarus against a reference model, the synthesised kit-cell "
               "netlist passes a reset test, and the stock OpenROAD flow places and routes it for "
               "a 10 ns clock, timed at the kit's slow and fast Liberty corners with a 5% derate. "

@@ -15,9 +15,14 @@ Each finding below came with a failing case worked through the plan. The plan
 was then fixed, and no limit of the specification was eased. The first whole
 circuit was then read again against the same documents, with its figures
 checked by simulation at the four locked corners and seven more, which gave
-findings R9 to R17. The table in section 2 keeps every finding with the test
-or run that must show it fixed, and section 3 gives the status of that test
-or run in the current design.
+findings R9 to R17. The signed-off design was read again for cases of
+normal use that no bench judged (R18 to R23), and the plan beyond the
+specification, with break-before-make drivers, a mode-change boost, a
+power-down mode and the other blocks drawn, was reviewed against the built
+design with budgets recomputed from the kit's Liberty tables (R24 to R28).
+The table in section 2 keeps every finding with the test or run that must
+show it fixed, and section 3 gives the status of that test or run in the
+current design.
 
 2 Findings
 ==========
@@ -171,6 +176,81 @@ The findings, their severity and their fixes are listed in the table below.
      - The cause is found, the power-up time is printed by ``top``, and it is
        shortened where that costs no row.
      - The power-up figure of ``top`` at every corner.
+   * - R18
+     - A code loaded together with FAST 0 to 1 settles in 106 ns at tt and
+       126 ns at slow, because only the three added master units move the
+       4.5 pF of gate on VBP.
+     - high
+     - A brief boost of the master current at the mode edge that ends on the
+       diode levels, with VBN moving with VBP.
+     - Bench ``mode_step`` at every corner and at the crossings, with a row
+       of its own at 100 ns.
+   * - R19
+     - OUT moves by 1.1 to 2.0 mV between the modes at a held code, and a
+       load of FAST alone disturbs it by up to 19 mV for 0.2 us.
+     - medium
+     - ``linearity`` prints the offset of each mode and the shift between
+       them, and ``top`` loads FAST alone at a held code.
+     - Benches ``linearity`` and ``top`` at every corner, with the shift and
+       the disturbance reported.
+   * - R20
+     - On a falling bit both switches of a leg conduct, drawing 15 mA from
+       VREFH at tt and 19 mA at fast and collapsing the reference span.
+     - medium
+     - A break-before-make stage of kit gates ahead of each leg's inverters.
+     - Bench ``references`` at every corner, with the overlap charge of each
+       step held to 0.5 pC.
+   * - R21
+     - The design script prints typed-in settling figures as if simulated.
+     - low
+     - The script reads fast settling from the ``values.csv`` of a sign-off
+       run that it names, or prints none.
+     - ``tests/test_hybrid_design.py`` runs the table without that file.
+   * - R22
+     - A swing of +3.5 and -6 mV ends the low-power rising step at tt.
+     - low
+     - The cause is found on the schematic and recorded.
+     - A probe of the low-power step with the bias nodes saved.
+   * - R23
+     - The model's low-power settling is 26% short at fast, with no row on
+       it.
+     - low
+     - The model runs its own transistor step in each mode and prints both
+       agreements.
+     - Bench ``model`` at every corner, with a row of its own at 15%.
+   * - R24
+     - A flat extracted ladder voids the model's switch list and both
+       circuit faults.
+     - high
+     - The model takes as leg switches only transistors with one diffusion
+       on a reference, merges fingers and skips dummy units.
+     - Known-answer tests on a flat, fingered ladder in ``tests/cases``.
+   * - R25
+     - A running clock alone draws about 20 uA, so gating D by PD leaves
+       standby far over 1 uA.
+     - high
+     - PD gates the register's clock through the kit's clock-gate cell, and
+       loads while PD is high are ignored.
+     - Benches ``standby`` and ``power_down`` at every corner, and the
+       register's Icarus bench with random PD cycles.
+   * - R26
+     - Switching the mirror ratio at the slave gates lifts VBP by about
+       0.4 V and cuts every PMOS current for some 180 ns.
+     - high
+     - The ratio stays in the master mirror, and the boost ends on the diode
+       levels.
+     - Bench ``mode_step`` at every corner and at the crossings.
+   * - R27
+     - A clean break-before-make edge still draws 5 to 15 mA peak, so a
+       peak limit fails a correct design.
+     - medium
+     - The overlap is judged by charge, and peaks and droop are reported.
+     - Bench ``references`` at every corner.
+   * - R28
+     - The Python model measures the buffer's transfer in fast mode only.
+     - medium
+     - The model measures gain and offset in both modes and prints both.
+     - Bench ``model`` at every corner.
 
 3 Status
 ========

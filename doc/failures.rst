@@ -136,6 +136,54 @@ VBPC current, at the same current density, halves the kick and the recovery
 time, and brought tt back to 39 ns. A stronger VBNC made the overshoot larger
 and was not kept.
 
+1.14 Mode-change boost kicked the bias the wrong way
+----------------------------------------------------
+
+The first boost switched its sources at the boost devices' sources, which
+coupled the switched node through Cgs: at tt VBP rose 19 mV and VBN fell
+26 mV before the boost began (bench ``mode_step``). The switches now sit on
+the drains.
+
+1.15 Mode-change boost weak at slow_cold
+----------------------------------------
+
+The first boost NMOS was 0.5 um long with its gate at the 2 um reference
+level, so at ss and -20 C it carried far less than the master units, VBP moved
+only 20 mV of its 90 mV step during the pulse and the step took 139 ns. The
+boost now uses master units of 1.9/2.
+
+1.16 Fast units' gate lagged at slow_cold
+-----------------------------------------
+
+The 0.42 um switch that joins the three fast master units to the reference
+passed about 0.74 V at slow_cold, and their gate reached IBIAS about 100 ns
+after FASTQ, so the mode step took 93 ns. It is now 2 um wide, and the step
+takes 48 ns.
+
+1.17 Master gate dipped at the end of the boost
+-----------------------------------------------
+
+The power-down switch between IBIAS and the master gates was 0.42 um wide, and
+releasing the boost drains pulled the master gate 43 mV down through it. VBP
+then went 11 mV above its level and came back with the diode's time constant
+of about 40 ns. The switch is now 2 um wide.
+
+1.18 Driver cut off at the end of the low-power rise
+----------------------------------------------------
+
+The +3.5 and -6 mV swing at the end of the low-power rising step (bench
+``settle_low_power`` at tt, extracted core) was traced on the schematic with
+the buffer's devices probed. The pair steers fully (M1A carries no current from
+20 to 50 ns after the edge), and M4 cuts off (from 70.6 uA to under 0.1 uA,
+about 50 to 75 ns after the edge) while M5 alone charges OUT with 63 to 73 uA.
+As the slew ends V1 climbs from 0.46 to 0.64 V and M4 comes back from cutoff to
+45.6 uA within 10 ns, which stalls OUT about 20 mV short of its final level
+(-23.3 mV at 85 ns and -20.3 mV at 90 ns) before it settles. No device leaves
+saturation (M6 keeps 70 mV above Vdsat throughout). A class-A stage cannot
+keep M4 on through a full-scale rise at a quarter of its current, so the
+swing is accepted. It costs no row, because low-power settling is 170 ns at
+most against 400 ns.
+
 2 Ladder
 ========
 
@@ -174,6 +222,19 @@ The buffer's operating point needs gmin stepping at every code of the sweep,
 even from the neighbouring solution. The cause is not found. ``option
 noopiter`` saves about 25% of the run time, and the first driver of each bit is
 an inv_2 to cut the transistors that the sweep solves.
+
+2.6 Leg switches overlapped on falling bits
+-------------------------------------------
+
+Each bit's first inverter turned the VREFL switch on one inverter delay before
+the second turned the VREFH switch off, so on a falling bit both switches of a
+leg conducted. A 255 to 0 step drew 15.0 mA peak from VREFH at tt and 19.3 mA
+at fast, with an overlap charge of 1.97 and 2.26 pC, and the pins fell to
+0.450 and 0.326 V at tt (bench ``references``). Each leg now has an or2_1 and a
+nand2b_1 ahead of its inverters, each taking the other switch's gate as its
+second input, so neither switch turns on before the other is off. The overlap
+charge is under 0.01 pC at every corner, for 0.39 ns more fast settling at
+slow_cold.
 
 3 Register and whole-DAC benches
 ================================
@@ -217,6 +278,28 @@ before the next load edge.
 
 A level measure in ``power`` reached the last time point of the transient and
 failed there. Its window now ends inside the run, and the tt run is clean.
+
+3.7 RTL bench no longer compiled
+--------------------------------
+
+The RTL instantiates the kit's clock-gate cell, which Icarus did not know in
+the RTL run. The RTL run now reads the kit's ``primitives.v`` and
+``sky130_fd_sc_hd.v`` with FUNCTIONAL and UNIT_DELAY, as the netlist run does.
+
+3.8 Isolation cells in the register netlist
+-------------------------------------------
+
+Yosys mapped the gating of D by PD to lpflow_isobufsrc_1 cells, which the
+stock platform never places, so the project's netlist and the flow's differed.
+Synthesis now excludes the probe and lpflow cells, and D is gated by nor2b_1
+cells in both.
+
+3.9 Reset test could hide a missing reset
+-----------------------------------------
+
+With PD high, D reads a known 0 over a flop that lost its reset. The reset
+test now samples with PD low, and it needs all nine outputs unknown before
+reset.
 
 4 Benches and tools
 ===================
@@ -380,3 +463,24 @@ In the bench ``model`` at tt, one operating point of 64 mismatch copies of the
 buffer in a deck took 7 minutes (eight copies took 32 s, one copy 1.7 s), because the copies share
 gmin stepping on one large matrix. The offset spread now comes from 32 runs of
 one copy each, with seeds 1 to 32, two at a time.
+
+6.5 Bias node held at AC ground
+-------------------------------
+
+The model held VBP at AC ground. OUT couples into VBP through the gate-drain
+capacitance of M5 (about 41 fF), and in low-power mode VBP is held only by its
+diode (about 42 uS at fast), so during the rising slew VBP rose 8.5 mV (1.4821
+to 1.4906 V, a probe of the model's low-power step at fast) and cut M5 and the
+tail by 15 to 20%. The transistors' rise slewed at 10.3 mV/ns against the
+model's 12.2, and the model's low-power settling came out 26% short at fast
+(bench ``model``). The same kick on the falling slew speeds the transistors'
+fall.
+
+6.6 Fast fall settling on the edge of the band
+----------------------------------------------
+
+With the mode-change boost in wl_bias, the fast-mode fall at tt undershoots its
+final level by 1.52 mV, just inside the 1.6 mV band, so the transistors settle
+in 30.4 ns where a slightly deeper undershoot gave 39.2 ns before (bench
+``model`` at tt, extracted core). The model's fall, 35.4 ns, came out 16.3%
+long, over the 15% of the model's agreement row.

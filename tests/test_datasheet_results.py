@@ -32,7 +32,7 @@ def write_run(folder, rows=None, logs=None):
     (spec / "values.csv").write_text("\n".join(lines) + "\n")
 
     printed = {}
-    for bench, key, *_ in results.EXTRA:
+    for bench, key, *_ in results.EXTRA + results.STANDBY:
         printed.setdefault(bench, []).append(key)
     printed["model"] = [key for key, *_ in results.MODEL]
     for bench, key, *_ in results.LOGIC:
