@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.buffer import BufferParameters
+from model.buffer import FOLLOWERS, BufferParameters
 from model.ladder import Branch, Ladder, Switch
 from model.spice import Run, SpiceError, mismatch_header, need, parse_value, run_deck, subcircuit
 
@@ -468,6 +468,154 @@ def node_capacitance(found, values):
     return nodes, coupling
 
 
+#------------------------------------------------------------------------------
+# Bias nodes
+#------------------------------------------------------------------------------
+
+BIAS_FREQUENCIES = (1e5, 3e5, 1e6, 3e6, 1e7, 3e7)
+BIAS_MISFIT = 0.05
+FOLLOWER_MISFIT = 0.1
+
+
+def buffer_wires():
+    """wl_buffer's own wire estimates, on the nets that a deck names at top level."""
+    body = (ROOT / "spice" / "wl_buffer.spice").read_text()
+    lines = []
+    for name, first, second, value in re.findall(r"(?im)^\s*(C\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", body):
+        ends = ["0" if node.upper() == "VSS" else node.upper() for node in (first, second)]
+        lines.append(f"{name}B {ends[0]} {ends[1]} {value}")
+    return lines
+
+
+def bias_deck(corner, header, netlist, fast, level):
+    """Admittance of VBP and the bias levels that follow it, with OUT held at AC
+    ground, then VBP driven from OUT.
+
+    The loop is closed at DC only, and a 1 F capacitor holds OUT at AC while
+    leaving its DC level to the loop."""
+    body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
+            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
+            "XOTA INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota",
+            "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}", *buffer_wires(),
+            f"VINP INP 0 DC {level}",
+            "LS FB INN 1e9", "CS INN 0 1",
+            "Vho OUT OH DC 0 AC 0", "CH OH 0 1",
+            "Ibp 0 VBP DC 0 AC 1",
+            ".control", "set num_threads=1", "op"]
+    for index, frequency in enumerate(BIAS_FREQUENCIES):
+        body += [f"ac lin 1 {frequency:g} {frequency:g}",
+                 echo(f"bias_y_re_{index}", "real(1/v(vbp))"), echo(f"bias_y_im_{index}", "imag(1/v(vbp))")]
+        for node, driver in FOLLOWERS.items():
+            body += [echo(f"bias_{node}_re_{index}", f"real(v({node})/v({driver}))"),
+                     echo(f"bias_{node}_im_{index}", f"imag(v({node})/v({driver}))")]
+    body += ["alter ibp acmag = 0", "alter vho acmag = 1"]
+    for index, frequency in enumerate(BIAS_FREQUENCIES):
+        body += [f"ac lin 1 {frequency:g} {frequency:g}",
+                 echo(f"bias_h_re_{index}", "real(v(vbp)/v(out))"), echo(f"bias_h_im_{index}", "imag(v(vbp)/v(out))")]
+    body += [".endc"]
+    return deck(f"model bias: VBP admittance, bias levels and coupling to OUT, fast = {fast}, input {level} V",
+                header, netlist, "\n".join(body))
+
+
+def fit_admittance(frequencies, admittance):
+    """Conductance and capacitance of a node taken as one RC, with the worst relative misfit.
+
+    The fit weighs every frequency by its own magnitude, so the conductance
+    is set at low frequency and the capacitance at high frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.size < 3 or frequencies.shape != admittance.shape:
+        raise SpiceError("the admittance needs three frequencies or more, one value each")
+    if not (np.all(np.isfinite(admittance)) and np.all(frequencies > 0)):
+        raise SpiceError("the admittance or its frequencies are not finite and positive")
+    omega = 2 * math.pi * frequencies
+    weight = 1.0 / np.abs(admittance)
+    rows = np.concatenate([np.column_stack([weight, 0 * omega]), np.column_stack([0 * omega, weight * omega])])
+    target = np.concatenate([weight * admittance.real, weight * admittance.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if conductance <= 0 or capacitance <= 0:
+        raise SpiceError(f"the admittance fits no RC ({conductance:.3g} S, {capacitance:.3g} F)")
+    misfit = float(np.max(np.abs(conductance + 1j * omega * capacitance - admittance) * weight))
+    return float(conductance), float(capacitance), misfit
+
+
+def fit_follower(frequencies, transfer):
+    """Gain k and time constant tau of a node that follows its driver as
+    H = k / (1 + j w tau), with the worst misfit relative to |k|.
+
+    1 / H is linear in k and tau. Each point is weighted by |H|^2, so the fit
+    minimises the error of H itself, which is what moves the buffer's
+    currents, and the small tail above the second pole counts little."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequencies.size < 3 or frequencies.shape != transfer.shape:
+        raise SpiceError("the follower needs three frequencies or more, one transfer each")
+    if not (np.all(np.isfinite(transfer)) and np.all(transfer != 0) and np.all(frequencies > 0)):
+        raise SpiceError("the follower transfer or its frequencies are not finite and nonzero")
+    omega = 2 * math.pi * frequencies
+    weight = np.abs(transfer) ** 2
+    inverse = 1.0 / transfer
+    # 1/H = a + j w b with a = 1/k and b = tau/k
+    rows = np.concatenate([np.column_stack([weight, 0 * omega]), np.column_stack([0 * omega, weight * omega])])
+    target = np.concatenate([weight * inverse.real, weight * inverse.imag])
+    (a, b), *_ = np.linalg.lstsq(rows, target, rcond=None)
+    if a == 0 or b / a <= 0:
+        raise SpiceError(f"the follower fits no single pole (1/k {a:.3g}, tau/k {b:.3g} s)")
+    gain, tau = 1.0 / a, b / a
+    misfit = float(np.max(np.abs(gain / (1 + 1j * omega * tau) - transfer)) / abs(gain))
+    return float(gain), float(tau), misfit
+
+
+def fit_coupling(frequencies, admittance, transfer):
+    """Capacitance from a driven node into one of admittance Y, its transfer being
+    H = j w C / Y, with the worst relative misfit."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
+    if not (frequencies.shape == admittance.shape == transfer.shape) or frequencies.size < 3:
+        raise SpiceError("the coupling needs three frequencies or more, one transfer each")
+    if not np.all(np.isfinite(transfer)):
+        raise SpiceError("the coupling transfer is not finite")
+    omega = 2 * math.pi * frequencies
+    current = transfer * admittance / omega
+    capacitance = float(np.mean(current.imag))
+    if capacitance <= 0:
+        raise SpiceError(f"the coupling capacitance is {capacitance:.3g} F, not positive")
+    misfit = float(np.max(np.abs(current - 1j * capacitance)) / capacitance)
+    return capacitance, misfit
+
+
+def bias_parameters(values, source):
+    """VBP's RC and coupling to OUT, and the gain and time constant of each bias
+    level that follows it, from the values that the bias deck printed."""
+    count = len(BIAS_FREQUENCIES)
+
+    def series(name):
+        real = need(values, [f"bias_{name}_re_{index}" for index in range(count)], source)
+        imaginary = need(values, [f"bias_{name}_im_{index}" for index in range(count)], source)
+        return np.array(real) + 1j * np.array(imaginary)
+
+    admittance = series("y")
+    g_bp, held, misfit = fit_admittance(BIAS_FREQUENCIES, admittance)
+    cb, out_misfit = fit_coupling(BIAS_FREQUENCIES, admittance, series("h"))
+    if max(misfit, out_misfit) > BIAS_MISFIT:
+        raise SpiceError(f"{source}: VBP is no single RC ({misfit:.1%} admittance, "
+                         f"{out_misfit:.1%} coupling misfit)")
+    if cb >= held:
+        raise SpiceError(f"{source}: the coupling to OUT exceeds the whole VBP capacitance")
+    found = {"c_bp": held - cb, "g_bp": g_bp, "cb": cb}
+    for node in FOLLOWERS:
+        gain, tau, node_misfit = fit_follower(BIAS_FREQUENCIES, series(node))
+        if node_misfit > FOLLOWER_MISFIT:
+            raise SpiceError(f"{source}: {node.upper()} does not follow {FOLLOWERS[node].upper()} "
+                             f"through one pole ({node_misfit:.1%} misfit)")
+        found[f"k_{node}"], found[f"tau_{node}"] = gain, tau
+    return found
+
+
+#------------------------------------------------------------------------------
+# Buffer parameters
+#------------------------------------------------------------------------------
 
 def read_buffer(corner, header, netlist, circuits, folder, fast, level, noise=False):
     """Buffer parameters at one mode and input level, and its input noise if asked."""
@@ -475,6 +623,7 @@ def read_buffer(corner, header, netlist, circuits, folder, fast, level, noise=Fa
     name = f"{fast}_{str(level).replace('.', 'p')}"
     values = run_deck(buffer_deck(corner, header, netlist, found, fast, level, noise), folder, f"buffer_{name}")
     loop = run_deck(divider_deck(corner, header, netlist, fast, level), folder, f"divider_{name}")
+    bias = run_deck(bias_deck(corner, header, netlist, fast, level), folder, f"bias_{name}")
 
     def total(role, value):
         return sum(abs(values[f"{value}_{device.name.lower()}"]) for device in found[role])
@@ -499,7 +648,9 @@ def read_buffer(corner, header, netlist, circuits, folder, fast, level, noise=Fa
         i_fold=0.5 * (total("ncasc_a", "id") + total("pcasc_a", "id")),
         i_mirror=0.5 * (total("mirror_a", "id") + total("mirror_b", "id")),
         v_xa=v_xa, v_ya=v_ya, v_v1=v_v1,
-        vdsat2=mean("ncasc_a", "vdsat"), vdsat3=mean("pcasc_a", "vdsat"), temperature_c=corner.temp)
+        vdsat2=mean("ncasc_a", "vdsat"), vdsat3=mean("pcasc_a", "vdsat"), temperature_c=corner.temp,
+        gm5=total("source", "gm"), gm10=total("tail", "gm"), i_source=total("source", "id"),
+        gm6=0.5 * (total("sink_a", "gm") + total("sink_b", "gm")), **bias_parameters(bias, f"bias_{name}"))
     if v_v1 - v_xa < parameters.vdsat2 or v_ya - v_v1 < parameters.vdsat3:
         raise SpiceError(f"a cascode of wl_ota is below Vdsat at fast = {fast}, input {level} V")
     extra = {"open_loop_gain_db": 20 * math.log10(gain), "input_f": nodes["inp"],

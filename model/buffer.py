@@ -4,25 +4,44 @@
 """Node equations of the gain-of-two buffer.
 
 States are the signal voltages of the folding node XA, the cascode node YA,
-the second-stage gate V1, the mirror gate G and OUT. With the mirror ideal,
-no parasitic capacitance at XA, YA or across M4, gm2 = gm3 and Ca = Cs, they
-reduce to the third-order loop of the hybrid cascode paper, eq. 1.
+the second-stage gate V1, the mirror gate G, OUT, the bias node VBP and the
+levels that wl_bias derives from it: VBN, VBPC and VBNC. With the mirror
+ideal, no parasitic capacitance at XA, YA or across M4, gm2 = gm3, Ca = Cs
+and every bias node at AC ground, they reduce to the third-order loop of the
+hybrid cascode paper, eq. 1.
 
-    XA   C_XA vxa' + Ca (vxa' - vout')          = -i1/2 + i2
+    XA   C_XA vxa' + Ca (vxa' - vout')          = -i1/2 + i10/2 + i2 - i6
     YA   C_YA vya' + Cs (vya' - vout')          = -i7 - i3
     V1   CB v1' + Cm (v1' - vout')              = i3 - i2 - g_v1 v1
-    G    C_G vg'                                = i1/2 - i7
+    G    C_G vg'                                = i1/2 + i10/2 - i7 - i6
     OUT  C_OUT vout' + Ca (vout' - vxa')
-         + Cs (vout' - vya') + Cm (vout' - v1') = -i4 - g_out vout
+         + Cs (vout' - vya') + Cm (vout' - v1')
+         + Cb (vout' - vbp')                    = -i4 + i5 - g_out vout
+    VBP  C_BP vbp' + Cb (vbp' - vout')          = -g_bp vbp
+    VBN  tau_N vbn'                             = k_N vbp - vbn
+    VBPC tau_PC vbpc'                           = k_PC vbn - vbpc
+    VBNC tau_NC vbnc'                           = k_NC vbp - vbnc
 
-Small signal, i1 = gm1 (vin - f vout), i2 = -gm2 vxa, i3 = gm3 vya,
-i7 = gm7 vg and i4 = gm4 v1. In a large step the pair gives
-i1 = I_T tanh(gm1 vd / I_T), so it slews at the tail current. The mirror
-M7 and the cascodes M2A and M3A are square-law devices that stop at zero
-current, and the cascodes enter triode as V1 comes within Vdsat of XA or
-YA. M4 follows
-an EKV-style law, so its current falls off below threshold and OUT
-rises at most at I4 / C_OUT.
+Small signal, i1 = gm1 (vin - f vout), i2 = gm2 (vbnc - vxa),
+i3 = gm3 (vya - vbpc), i7 = gm7 vg, i4 = gm4 v1, i6 = gm6 vbn, and the tail
+and source currents i10 = -gm10 vbp and i5 = -gm5 vbp. Cb is the gate-drain
+capacitance of M5, through which a slewing OUT kicks VBP. VBP is held only
+by its diode, so in low-power mode the kick lasts long enough to cut M5 and
+the tail for most of the slew. VBN follows VBP through its mirror, VBPC
+follows VBN, and VBNC follows VBP, each with one gain and one time constant
+of wl_bias. M6 then moves the current of both folding nodes, and the
+cascodes M2A and M3A see their gates move. A bias level whose gain is zero
+is held at AC ground and is no state, and without a VBP conductance
+(g_bp = 0) VBP and every level below it are held, which leaves the first five
+states alone.
+
+In a large step the pair gives i1 = I_T' tanh(gm1 vd / I_T), so it slews
+at the tail current I_T', which VBP sets. The mirror M7 and the cascodes
+M2A and M3A are square-law devices that stop at zero current, and the
+cascodes enter triode as V1 comes within Vdsat of XA or YA. M4, M5 and the
+tail follow an EKV-style law, so M4's current falls off below threshold
+and OUT rises at most at I5 / C_OUT. The bias levels move by millivolts
+and stay linear.
 """
 
 
@@ -35,7 +54,9 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 SLOPE_FACTOR = 1.3          # subthreshold slope factor n assumed for M4
-STATES = ("xa", "ya", "v1", "g", "out")
+STATES = ("xa", "ya", "v1", "g", "out", "vbp", "vbn", "vbpc", "vbnc")
+# Each bias level below VBP and the node that drives it through wl_bias
+FOLLOWERS = {"vbn": "vbp", "vbpc": "vbn", "vbnc": "vbp"}
 
 
 @dataclass
@@ -66,6 +87,19 @@ class BufferParameters:
     vdsat2: float = 0.0
     vdsat3: float = 0.0
     temperature_c: float = 27.0
+    c_bp: float = 0.0       # VBP to AC ground, Cb excluded
+    g_bp: float = 0.0       # VBP diode and loads; zero holds VBP at AC ground
+    cb: float = 0.0         # VBP to OUT, M5 gate-drain
+    gm5: float = 0.0        # source
+    gm10: float = 0.0       # tail
+    i_source: float = 0.0   # quiescent M5 current
+    gm6: float = 0.0        # folding sink, one side
+    k_vbn: float = 0.0      # VBN over VBP at DC
+    tau_vbn: float = 0.0
+    k_vbpc: float = 0.0     # VBPC over VBN at DC
+    tau_vbpc: float = 0.0
+    k_vbnc: float = 0.0     # VBNC over VBP at DC
+    tau_vbnc: float = 0.0
 
     def as_dict(self):
         return asdict(self)
@@ -75,9 +109,31 @@ class BufferParameters:
 # Matrices
 #------------------------------------------------------------------------------
 
+def states(p):
+    """The states that the parameters need: VBP only where it has a conductance,
+    and a bias level only where it follows its driver."""
+    if p.g_bp < 0:
+        raise ValueError("the VBP conductance is negative")
+    if p.g_bp == 0 and (p.cb or p.c_bp):
+        raise ValueError("VBP has capacitance but no conductance")
+    found = list(STATES[:6] if p.g_bp > 0 else STATES[:5])
+    for node, driver in FOLLOWERS.items():
+        gain, tau = getattr(p, f"k_{node}"), getattr(p, f"tau_{node}")
+        if gain == 0:
+            continue
+        if driver not in found:
+            raise ValueError(f"{node.upper()} follows {driver.upper()}, which is held at AC ground")
+        if tau <= 0:
+            raise ValueError(f"{node.upper()} follows {driver.upper()} with no positive time constant")
+        found.append(node)
+    return tuple(found)
+
+
 def capacitance(p):
+    names = states(p)
+    index = {name: number for number, name in enumerate(names)}
     xa, ya, v1, g, out = range(5)
-    c = np.zeros((5, 5))
+    c = np.zeros((len(names), len(names)))
     c[xa, xa] = p.c_xa + p.ca
     c[xa, out] = -p.ca
     c[ya, ya] = p.c_ya + p.cs
@@ -89,13 +145,24 @@ def capacitance(p):
     c[out, xa] = -p.ca
     c[out, ya] = -p.cs
     c[out, v1] = -p.cm
+    if "vbp" in index:
+        bp = index["vbp"]
+        c[out, out] += p.cb
+        c[out, bp] = c[bp, out] = -p.cb
+        c[bp, bp] = p.c_bp + p.cb
+    # A follower row is scaled by g_bp, so that it is of the size of the others
+    for node in FOLLOWERS:
+        if node in index:
+            c[index[node], index[node]] = p.g_bp * getattr(p, f"tau_{node}")
     return c
 
 
 def conductance(p):
     """Linear right-hand side, d/dt(C x) = A x + b vin, with the pair at gm1."""
+    names = states(p)
+    index = {name: number for number, name in enumerate(names)}
     xa, ya, v1, g, out = range(5)
-    a = np.zeros((5, 5))
+    a = np.zeros((len(names), len(names)))
     a[xa, xa] = -p.gm2
     a[xa, out] = p.gm1 * p.f / 2
     a[ya, ya] = -p.gm3
@@ -107,21 +174,39 @@ def conductance(p):
     a[g, out] = -p.gm1 * p.f / 2
     a[out, v1] = -p.gm4
     a[out, out] = -p.g_out
-    b = np.zeros(5)
+    if "vbp" in index:
+        bp = index["vbp"]
+        a[xa, bp] = a[g, bp] = -p.gm10 / 2
+        a[out, bp] = -p.gm5
+        a[bp, bp] = -p.g_bp
+    for node, driver in FOLLOWERS.items():
+        if node in index:
+            a[index[node], index[node]] = -p.g_bp
+            a[index[node], index[driver]] = p.g_bp * getattr(p, f"k_{node}")
+    if "vbn" in index:
+        a[xa, index["vbn"]] = a[g, index["vbn"]] = -p.gm6
+    if "vbnc" in index:
+        a[xa, index["vbnc"]] = p.gm2
+        a[v1, index["vbnc"]] = -p.gm2
+    if "vbpc" in index:
+        a[ya, index["vbpc"]] = p.gm3
+        a[v1, index["vbpc"]] = -p.gm3
+    b = np.zeros(len(names))
     b[xa] = -p.gm1 / 2
     b[g] = p.gm1 / 2
     return a, b
 
 
-def closed_loop(p, frequencies):
-    """OUT over vin at each frequency (Hz)."""
+def closed_loop(p, frequencies, node="out"):
+    """A node over vin at each frequency (Hz), OUT unless named."""
     c = capacitance(p)
     a, b = conductance(p)
+    row = states(p).index(node)
     response = []
     for frequency in np.atleast_1d(frequencies):
         s = 2j * math.pi * frequency
         x = np.linalg.solve(s * c - a, b)
-        response.append(x[4])
+        response.append(x[row])
     return np.array(response)
 
 
@@ -156,34 +241,42 @@ def phase_margin(p, low=1e3, high=1e10, points=4000):
 # Large signal
 #------------------------------------------------------------------------------
 
-def pair_current(p, vd):
-    return p.i_tail * np.tanh(p.gm1 * vd / p.i_tail)
+def pair_current(p, vd, tail):
+    """Differential pair current at a tail current that VBP may have moved.
+
+    The pair runs near weak inversion, so its gm scales with the tail."""
+    return tail * np.tanh(p.gm1 * vd / p.i_tail)
 
 
 def driver_current(p, v1):
-    """Signal current of M4 about its quiescent current.
+    """Signal current of M4 about its quiescent current."""
+    return ekv_current(p.i_driver, p.gm4, v1, thermal_voltage(p))
 
-    M4 runs in moderate inversion, so it is an EKV-style device: the current
-    follows ln(1 + e^u)^2, which is square law well above threshold and falls
-    off exponentially below it. The two constants match I4 and gm4 at the
-    operating point."""
-    scale, start = driver_shape(p)
-    u = start + v1 / (2 * SLOPE_FACTOR * thermal_voltage(p))
-    return p.i_driver * ((np.logaddexp(0.0, u) / scale) ** 2 - 1.0)
+
+def ekv_current(current, gm, signal, thermal):
+    """Change of a device's current for a gate signal that raises it.
+
+    The device runs in moderate inversion, so it is an EKV-style device: the
+    current follows ln(1 + e^u)^2, which is square law well above threshold
+    and falls off exponentially below it. The two constants match the
+    current and gm at the operating point."""
+    scale, start = _ekv_shape(gm, current, thermal)
+    u = start + signal / (2 * SLOPE_FACTOR * thermal)
+    return current * ((np.logaddexp(0.0, u) / scale) ** 2 - 1.0)
 
 
 def driver_shape(p):
-    """ln(1 + e^u0) and u0 at the operating point, from gm4 / I4."""
-    return _driver_shape(p.gm4, p.i_driver, thermal_voltage(p))
+    """ln(1 + e^u0) and u0 of M4 at the operating point, from gm4 / I4."""
+    return _ekv_shape(p.gm4, p.i_driver, thermal_voltage(p))
 
 
 @functools.lru_cache(maxsize=64)
-def _driver_shape(gm4, i_driver, thermal):
+def _ekv_shape(gm, current, thermal):
     from scipy.optimize import brentq
 
-    target = gm4 / i_driver * SLOPE_FACTOR * thermal
+    target = gm / current * SLOPE_FACTOR * thermal
     if not 0 < target < 1:
-        raise ValueError(f"gm4 / I4 of {gm4 / i_driver:.3g} per volt is beyond weak inversion")
+        raise ValueError(f"gm / I of {gm / current:.3g} per volt is beyond weak inversion")
 
     def ratio(u):
         return 1.0 / (1.0 + np.exp(-u)) / np.logaddexp(0.0, u) - target
@@ -211,38 +304,63 @@ def square_law(current, gm, signal):
     return current * (np.maximum(1.0 + signal / overdrive, 0.0) ** 2 - 1.0)
 
 
-def cascode_currents(p, x):
+def cascode_currents(p, x, vbnc=0.0, vbpc=0.0):
     """Signal currents of M2A (V1 to XA), M3A (YA to V1) and M7 (down for a rising G)."""
     xa, ya, v1, g = x[0], x[1], x[2], x[3]
-    m2 = p.i_fold + square_law(p.i_fold, p.gm2, -xa)
-    m3 = p.i_fold + square_law(p.i_fold, p.gm3, ya)
+    m2 = p.i_fold + square_law(p.i_fold, p.gm2, vbnc - xa)
+    m3 = p.i_fold + square_law(p.i_fold, p.gm3, ya - vbpc)
     m2 *= triode((p.v_v1 + v1) - (p.v_xa + xa), p.vdsat2)
     m3 *= triode((p.v_ya + ya) - (p.v_v1 + v1), p.vdsat3)
     m7 = -square_law(p.i_mirror, p.gm7, -g)
     return m2 - p.i_fold, m3 - p.i_fold, m7
 
 
+def bias_currents(p, vbp):
+    """Tail and source currents for a VBP signal, which lowers both as it rises."""
+    if "vbp" not in states(p):
+        return p.i_tail, 0.0
+    thermal = thermal_voltage(p)
+    tail = p.i_tail + ekv_current(p.i_tail, p.gm10, -vbp, thermal)
+    return tail, ekv_current(p.i_source, p.gm5, -vbp, thermal)
+
+
 def large_signal(p):
-    """d/dt of the states as a function of time, states and input."""
+    """d/dt of the states as a function of the states and the input, and the
+    currents alone, whose zero is a DC solution."""
+    names = states(p)
+    index = {name: number for number, name in enumerate(names)}
+    if "vbp" in index and min(p.gm5, p.gm10, p.i_source) <= 0:
+        raise ValueError("the large-signal step needs gm5, gm10 and the source current with VBP")
     c_inverse = np.linalg.inv(capacitance(p))
     a, _ = conductance(p)
     linear = a.copy()
-    # pair, cascodes, mirror and M4 are put back as large-signal currents
+
+    # pair, cascodes, mirror, M4, M5 and the tail are put back as large-signal currents
     linear[0, 4] = linear[3, 4] = 0.0
     linear[0, 0] = linear[1, 1] = 0.0
     linear[2, 0] = linear[2, 1] = 0.0
     linear[1, 3] = linear[3, 3] = 0.0
     linear[4, 2] = 0.0
+    if "vbp" in index:
+        linear[0, index["vbp"]] = linear[3, index["vbp"]] = linear[4, index["vbp"]] = 0.0
+    if "vbnc" in index:
+        linear[0, index["vbnc"]] = linear[2, index["vbnc"]] = 0.0
+    if "vbpc" in index:
+        linear[1, index["vbpc"]] = linear[2, index["vbpc"]] = 0.0
+
+    def level(x, node):
+        return x[index[node]] if node in index else 0.0
 
     def currents(x, vin):
-        i1 = pair_current(p, vin - p.f * x[4])
-        i2, i3, i7 = cascode_currents(p, x)
+        tail, source = bias_currents(p, level(x, "vbp"))
+        i1 = pair_current(p, vin - p.f * x[4], tail)
+        i2, i3, i7 = cascode_currents(p, x, level(x, "vbnc"), level(x, "vbpc"))
         current = linear @ x
-        current[0] += -i1 / 2 + i2
+        current[0] += -i1 / 2 + (tail - p.i_tail) / 2 + i2
         current[1] -= i7 + i3
         current[2] += i3 - i2
-        current[3] += i1 / 2 - i7
-        current[4] -= driver_current(p, x[2])
+        current[3] += i1 / 2 + (tail - p.i_tail) / 2 - i7
+        current[4] += source - driver_current(p, x[2])
         return current
 
     return c_inverse, currents

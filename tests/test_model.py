@@ -796,3 +796,200 @@ def test_flat_ladder_with_a_finger_unread_fails():
         del values[f"gds_{finger}_c{code}"]
     with pytest.raises(SpiceError, match="printed no"):
         blocks.ladder_model(FLAT_CORNER, values, units, switches, sizes)
+
+
+#------------------------------------------------------------------------------
+# Bias nodes
+#------------------------------------------------------------------------------
+
+# Fast-mode bias nodes as the bias deck measures them at tt
+BIAS = dict(c_bp=2.26e-12, g_bp=1.104e-4, cb=4.07e-14, gm5=2.69e-3, gm10=6.61e-4, i_source=2.43e-4,
+            gm6=1.08e-3, k_vbn=-0.70, tau_vbn=15.4e-9, k_vbpc=-2.64, tau_vbpc=5.6e-9,
+            k_vbnc=-2.43, tau_vbnc=12.5e-9)
+FOLLOWING = {"k_vbn": 0.0, "k_vbpc": 0.0, "k_vbnc": 0.0, "tau_vbn": 0.0, "tau_vbpc": 0.0, "tau_vbnc": 0.0}
+
+
+def test_admittance_fit_recovers_an_rc():
+    frequencies = np.array(blocks.BIAS_FREQUENCIES)
+    admittance = 40e-6 + 2j * math.pi * frequencies * 1.6e-12
+    conductance, capacitance, misfit = blocks.fit_admittance(frequencies, admittance)
+    assert conductance == pytest.approx(40e-6, rel=1e-9)
+    assert capacitance == pytest.approx(1.6e-12, rel=1e-9)
+    assert misfit < 1e-9
+
+
+def test_admittance_fit_reports_a_second_pole():
+    # 1.6 pF behind 20 kohm: the node is no single RC near 5 MHz
+    frequencies = np.array(blocks.BIAS_FREQUENCIES)
+    s = 2j * math.pi * frequencies
+    admittance = 40e-6 + 1 / (20e3 + 1 / (s * 1.6e-12))
+    assert blocks.fit_admittance(frequencies, admittance)[2] > blocks.BIAS_MISFIT
+
+
+@pytest.mark.parametrize("frequencies, admittance", [
+    ([1e5, 1e6], [1e-5, 1e-5 + 1e-6j]),
+    ([1e5, 1e6, 1e7], [1e-5, np.nan, 1e-5]),
+    ([1e5, 1e6, 1e7], [-1e-5 - 1e-7j, -1e-5 - 1e-6j, -1e-5 - 1e-5j]),
+])
+def test_admittance_fit_refuses_a_bad_series(frequencies, admittance):
+    with pytest.raises(SpiceError):
+        blocks.fit_admittance(frequencies, admittance)
+
+
+@pytest.mark.parametrize("gain, tau", [(-0.7, 36e-9), (2.4, 12e-9), (-1.9, 4e-9)])
+def test_follower_fit_recovers_gain_and_time_constant(gain, tau):
+    frequencies = np.array(blocks.BIAS_FREQUENCIES)
+    transfer = gain / (1 + 2j * math.pi * frequencies * tau)
+    found, found_tau, misfit = blocks.fit_follower(frequencies, transfer)
+    assert found == pytest.approx(gain, rel=1e-9)
+    assert found_tau == pytest.approx(tau, rel=1e-9)
+    assert misfit < 1e-9
+
+
+def test_follower_fit_reports_a_second_pole():
+    # Two equal poles at 36 ns look like no single pole above 3 MHz
+    frequencies = np.array(blocks.BIAS_FREQUENCIES)
+    transfer = -0.7 / (1 + 2j * math.pi * frequencies * 36e-9) ** 2
+    assert blocks.fit_follower(frequencies, transfer)[2] > blocks.FOLLOWER_MISFIT
+
+
+@pytest.mark.parametrize("frequencies, transfer", [
+    ([1e5, 1e6], [-0.7, -0.6 + 0.1j]),
+    ([1e5, 1e6, 1e7], [-0.7, np.nan, -0.1 + 0.2j]),
+    ([1e5, 1e6, 1e7], [-0.7, 0.0, -0.1 + 0.2j]),
+    # a phase lead, which no lagging pole gives
+    ([1e5, 1e6, 1e7], [-0.7 - 0.01j, -0.69 - 0.1j, -0.5 - 0.3j]),
+])
+def test_follower_fit_refuses_a_bad_series(frequencies, transfer):
+    with pytest.raises(SpiceError):
+        blocks.fit_follower(frequencies, transfer)
+
+
+def test_bias_parameters_from_a_known_log():
+    values = read_values((CASES / "bias_rc.log").read_text())
+    found = blocks.bias_parameters(values, "bias_rc")
+    assert found["g_bp"] == pytest.approx(40e-6, rel=1e-6)
+    assert found["cb"] == pytest.approx(40e-15, rel=1e-6)
+    assert found["c_bp"] == pytest.approx(1.6e-12 - 40e-15, rel=1e-6)
+    expected = {"vbn": (-0.7, 36e-9), "vbpc": (-1.9, 11e-9), "vbnc": (-1.6, 23e-9)}
+    for node, (gain, tau) in expected.items():
+        assert found[f"k_{node}"] == pytest.approx(gain, rel=1e-6)
+        assert found[f"tau_{node}"] == pytest.approx(tau, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bias_no_vbnc.log", "printed no bias_vbnc_re_3"),
+    ("bias_garbled.log", "not a number"),
+])
+def test_bias_parameters_refuse_a_short_or_garbled_log(name, message):
+    with pytest.raises(SpiceError, match=message):
+        blocks.bias_parameters(read_values((CASES / name).read_text()), name)
+
+
+def test_bias_parameters_refuse_a_level_that_does_not_follow():
+    values = read_values((CASES / "bias_rc.log").read_text())
+    last = len(blocks.BIAS_FREQUENCIES) - 1
+    with pytest.raises(SpiceError, match="VBPC does not follow VBN"):
+        blocks.bias_parameters({**values, f"bias_vbpc_re_{last}": 0.5}, "bias_rc")
+
+
+def test_ekv_current_has_its_gm_at_the_operating_point():
+    thermal = 0.0257
+    assert buffer.ekv_current(6.75e-5, 1.09e-3, 0.0, thermal) == pytest.approx(0.0, abs=1e-18)
+    slope = (buffer.ekv_current(6.75e-5, 1.09e-3, 1e-5, thermal)
+             - buffer.ekv_current(6.75e-5, 1.09e-3, -1e-5, thermal)) / 2e-5
+    assert slope == pytest.approx(1.09e-3, rel=1e-4)
+    # A rising PMOS gate, as VBP moves in a rising step, cuts the current by a
+    # little less than gm times the kick, 13.7%
+    cut = buffer.ekv_current(6.75e-5, 1.09e-3, -8.5e-3, thermal) / 6.75e-5
+    assert -0.137 < cut < -0.11
+
+
+def test_vanishing_coupling_leaves_the_five_node_model():
+    # Without Cb nothing moves VBP, so every bias node is a pole of its own
+    # that the input never reaches.
+    base = BufferParameters(**FAST)
+    held = BufferParameters(**{**FAST, **BIAS, "cb": 0.0})
+    assert buffer.states(base) == buffer.STATES[:5] and buffer.states(held) == buffer.STATES
+    frequencies = np.logspace(3, 9, 13)
+    assert np.allclose(buffer.closed_loop(held, frequencies), buffer.closed_loop(base, frequencies),
+                       rtol=1e-12, atol=0)
+
+    poles = list(buffer.poles(held))
+    for expected in (-held.g_bp / held.c_bp, -1 / held.tau_vbn, -1 / held.tau_vbpc, -1 / held.tau_vbnc):
+        nearest = min(poles, key=lambda pole: abs(pole - expected))
+        assert nearest == pytest.approx(expected, rel=1e-9)
+        poles.remove(nearest)
+    for pole, expected in zip(sorted(poles, key=abs), sorted(buffer.poles(base), key=abs)):
+        assert pole == pytest.approx(expected, rel=1e-9)
+
+    times = np.linspace(0.0, 150e-9, 1501)
+    vin = input_step(times, -0.4)
+    assert np.max(np.abs(buffer.step(held, times, vin) - buffer.step(base, times, vin))) < 1e-6
+
+
+def test_zero_gains_leave_the_six_node_model():
+    six = BufferParameters(**{**FAST, **BIAS, **FOLLOWING})
+    assert buffer.states(six) == buffer.STATES[:6]
+    # gm6 acts only through VBN, so it changes nothing once VBN is held
+    assert np.allclose(buffer.closed_loop(six, [1e6, 3e7]),
+                       buffer.closed_loop(BufferParameters(**{**FAST, **BIAS, **FOLLOWING, "gm6": 0.0}),
+                                          [1e6, 3e7]), rtol=1e-12, atol=0)
+
+
+def test_each_level_follows_its_driver_through_one_pole():
+    p = BufferParameters(**{**FAST, **BIAS})
+    for frequency in (3e5, 3e6, 3e7):
+        s = 2j * math.pi * frequency
+        level = {node: buffer.closed_loop(p, frequency, node)[0] for node in buffer.STATES[5:]}
+        assert level["vbn"] == pytest.approx(p.k_vbn / (1 + s * p.tau_vbn) * level["vbp"], rel=1e-9)
+        assert level["vbpc"] == pytest.approx(p.k_vbpc / (1 + s * p.tau_vbpc) * level["vbn"], rel=1e-9)
+        assert level["vbnc"] == pytest.approx(p.k_vbnc / (1 + s * p.tau_vbnc) * level["vbp"], rel=1e-9)
+
+
+def test_bias_levels_act_as_the_node_equations_say():
+    # The nine node equations written out and solved at one frequency
+    p = BufferParameters(**{**FAST, **BIAS})
+    s = 2j * math.pi * 2e6
+    n = {"vbn": p.k_vbn / (1 + s * p.tau_vbn), "vbnc": p.k_vbnc / (1 + s * p.tau_vbnc)}
+    n["vbpc"] = p.k_vbpc / (1 + s * p.tau_vbpc) * n["vbn"]
+
+    def residual(x, vin=1.0):
+        xa, ya, v1, g, out, bp = x
+        vbn, vbpc, vbnc = n["vbn"] * bp, n["vbpc"] * bp, n["vbnc"] * bp
+        i1, i2, i3 = p.gm1 * (vin - p.f * out), p.gm2 * (vbnc - xa), p.gm3 * (ya - vbpc)
+        i4, i5, i6, i7, i10 = p.gm4 * v1, -p.gm5 * bp, p.gm6 * vbn, p.gm7 * g, -p.gm10 * bp
+        return np.array([
+            -i1 / 2 + i10 / 2 + i2 - i6 - s * (p.c_xa * xa + p.ca * (xa - out)),
+            -i7 - i3 - s * (p.c_ya * ya + p.cs * (ya - out)),
+            i3 - i2 - p.g_v1 * v1 - s * (p.c_v1 * v1 + p.cm * (v1 - out)),
+            i1 / 2 + i10 / 2 - i7 - i6 - s * p.c_g * g,
+            -i4 + i5 - p.g_out * out - s * (p.c_out * out + p.ca * (out - xa) + p.cs * (out - ya)
+                                            + p.cm * (out - v1) + p.cb * (out - bp)),
+            -p.g_bp * bp - s * (p.c_bp * bp + p.cb * (bp - out)),
+        ])
+
+    # The residual is linear in the six voltages, so its columns give the system
+    matrix = np.column_stack([residual(np.eye(6)[k], 0.0) for k in range(6)])
+    x = np.linalg.solve(matrix, -residual(np.zeros(6)))
+    assert buffer.closed_loop(p, 2e6)[0] == pytest.approx(x[4], rel=1e-9)
+    assert buffer.closed_loop(p, 2e6, "vbp")[0] == pytest.approx(x[5], rel=1e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"g_bp": 0.0}, "capacitance but no conductance"),
+    ({"g_bp": -1e-6}, "negative"),
+    ({"g_bp": 0.0, "c_bp": 0.0, "cb": 0.0}, "VBN follows VBP, which is held"),
+    ({"tau_vbnc": 0.0}, "VBNC follows VBP with no positive time constant"),
+    ({"k_vbn": 0.0}, "VBPC follows VBN, which is held"),
+])
+def test_bias_nodes_refuse_a_missing_conductance_or_driver(change, message):
+    with pytest.raises(ValueError, match=message):
+        buffer.capacitance(BufferParameters(**{**FAST, **BIAS, **change}))
+
+
+def test_step_needs_the_bias_currents():
+    p = BufferParameters(**{**FAST, **BIAS, "i_source": 0.0})
+    times = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError, match="gm5, gm10 and the source current"):
+        buffer.step(p, times, np.zeros_like(times))
