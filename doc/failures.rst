@@ -474,7 +474,8 @@ to 1.4906 V, a probe of the model's low-power step at fast) and cut M5 and the
 tail by 15 to 20%. The transistors' rise slewed at 10.3 mV/ns against the
 model's 12.2, and the model's low-power settling came out 26% short at fast
 (bench ``model``). The same kick on the falling slew speeds the transistors'
-fall.
+fall. VBP is now a state of the model, held by its diode and kicked through
+the gate-drain capacitance of M5, and M5 and the tail follow it.
 
 6.6 Fast fall settling on the edge of the band
 ----------------------------------------------
@@ -483,4 +484,21 @@ With the mode-change boost in wl_bias, the fast-mode fall at tt undershoots its
 final level by 1.52 mV, just inside the 1.6 mV band, so the transistors settle
 in 30.4 ns where a slightly deeper undershoot gave 39.2 ns before (bench
 ``model`` at tt, extracted core). The model's fall, 35.4 ns, came out 16.3%
-long, over the 15% of the model's agreement row.
+long, over the 15% of the model's agreement row. With the bias levels in the
+model (6.7) its fall at tt is 34.0 ns against the transistors' 30.4 ns, 11.8%.
+
+6.7 Bias levels that follow VBP
+-------------------------------
+
+With VBP as a state, the model's low-power settling still came out 20% long at
+tt (140.7 against 117.3 ns on the rise, bench ``model``). Through wl_bias, VBN
+follows VBP at about -0.69 times with a 37 ns lag in low-power mode at tt,
+VBPC follows VBN at about -1.9 times and VBNC follows VBP at about -1.6 times,
+so M6, M3A and M2A move with every kick of VBP. With VBN, VBPC and VBNC held at
+AC ground, OUT over a VBP signal at 3 MHz fell from -0.165 - 0.183j to
+-0.023 + 0.10j on the transistors. Each level is now a state of the model with
+one gain and one time constant, fitted from an AC current into VBP with OUT
+held at AC ground. The model is within 12.0% of the extracted transistors in
+low-power mode and within 11.8% in fast mode at every locked corner. A fit of
+the tail node's coupling into VBP was tried on the way and dropped, because it
+took the fast-mode error at fast from 13.0 to 26.2%.
