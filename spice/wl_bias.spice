@@ -45,15 +45,26 @@ XDI2  PB   VSS VSS VDD VDD P sky130_fd_sc_hd__inv_1
 * side: at the source, the switched source kicked VBP up and VBN down through
 * Cgs before the boost began.
 
-* Twelve master units, 30 uA into the VBP diode's 4.5 pF of gate
+* Twelve master units, 30 uA into the VBP diode's 4.5 pF of gate. At 4 um the
+* switch's gate charge and DBP dropped VBP by 27 mV in the first 0.5 ns, ahead
+* of any boost of VBN, and the tail passed M6. 2 um cuts that to 16 mV and
+* costs 7% of the boost current at slow_cold.
 XMBP  DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2 m=12
 + ad=0.551 as=0.551 pd=4.38 ps=4.38
-XSBP  VBP  PB   DBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSBP  VBP  PB   DBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Two PMOS units, about 20 uA into the 3.3 pF of M6 and the VBN diode
-XMBN  DBN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=1
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The VBN boost is mirrored from GM, which holds one level in both modes, so
+* its whole current flows from the start of the pulse and VBN leads VBP.
+* Gated by VBP, it only grew as VBP fell, and the tail ran up to 16 uA above
+* M6 and starved a folding branch. XMBN gives 22 to 33 uA; BG costs a steady
+* 0.6 uA, and GM at VSS cuts it in power-down.
+XMGN  BG   GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBG  BG   BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN  DBN  BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=64 l=1
++ ad=18.56 as=18.56 pd=128.58 ps=128.58
 XSBN  VBN  P    DBN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -196,6 +207,7 @@ CWP    P     VSS  3f
 CWPB   PB    VSS  4f
 CWDBP  DBP   VSS  2f
 CWDBN  DBN   VSS  2f
+CWBG   BG    VSS  2f
 CWDBC  DBC   VSS  2f
 CWDBD  DBD   VSS  2f
 CWSUL  SUL   VSS  1f
