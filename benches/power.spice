@@ -12,13 +12,13 @@ power: wl_dac VDD power at codes 0 and 255 in both modes, clock running
 *------------------------------------------------------------------------------
 * Schedule
 *------------------------------------------------------------------------------
-* Loads at 305, 1305, 2305 and 4305 ns: code 0 and 255 in fast mode, then
+* Loads at 305, 805, 1305 and 2305 ns: code 0 and 255 in fast mode, then
 * code 0 and 255 in low-power mode. Each average covers the second half of
 * its hold, a whole number of clock periods.
 
 .param first = 300n
-.param fhold = 1000n
-.param lhold = 2000n
+.param fhold = 500n
+.param lhold = 1000n
 .param lfirst = {first + 2 * fhold}
 
 *------------------------------------------------------------------------------
@@ -80,7 +80,7 @@ Cload OUT 0 4p
 .control
 set num_threads=1
 save OUT VDD FAST CODE0 i(Vvdd)
-tran 1n 6300n
+tran 1n 3310n
 
 let supply = 0
 meas tran supply find v(VDD) at=1000n
@@ -88,14 +88,14 @@ let fast_code_0 = 1
 let fast_code_255 = 1
 let low_power_code_0 = 1
 let low_power_code_255 = 1
-meas tran fast_code_0        avg i(Vvdd) from=805n  to=1305n
-meas tran fast_code_255      avg i(Vvdd) from=1805n to=2305n
-meas tran low_power_code_0   avg i(Vvdd) from=3305n to=4305n
-meas tran low_power_code_255 avg i(Vvdd) from=5305n to=6305n
-meas tran fast_code_0_level_v        find v(OUT) at=1305n
-meas tran fast_code_255_level_v      find v(OUT) at=2305n
-meas tran low_power_code_0_level_v   find v(OUT) at=4305n
-meas tran low_power_code_255_level_v find v(OUT) at=6299n
+meas tran fast_code_0        avg i(Vvdd) from=555n  to=805n
+meas tran fast_code_255      avg i(Vvdd) from=1055n to=1305n
+meas tran low_power_code_0   avg i(Vvdd) from=1805n to=2305n
+meas tran low_power_code_255 avg i(Vvdd) from=2805n to=3305n
+meas tran fast_code_0_level_v        find v(OUT) at=805n
+meas tran fast_code_255_level_v      find v(OUT) at=1305n
+meas tran low_power_code_0_level_v   find v(OUT) at=2305n
+meas tran low_power_code_255_level_v find v(OUT) at=3305n
 
 let fast_code_0_mw = -1e3 * supply * fast_code_0
 let fast_code_255_mw = -1e3 * supply * fast_code_255

@@ -9,7 +9,7 @@ settle_low_power: wl_dac full-scale steps 0 to 255 to 0 in low-power mode, 4 pF
 .param tclk  = 10n
 .param tedge = 0.2n
 .param first = 300n
-.param hold  = 2000n
+.param hold  = 1000n
 .param mode  = 0
 
 *------------------------------------------------------------------------------
@@ -73,7 +73,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save OUT CLK RST_N LOAD FAST CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD
-tran 1n 6300n
+tran 1n 3300n
 wrdata settle_wave.txt v(OUT) v(CLK) v(RST_N) v(LOAD) v(FAST) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDD)
 .endc
 

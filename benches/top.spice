@@ -13,17 +13,19 @@ top: wl_dac from a VDD ramp and reset, codes through the register in both modes
 *------------------------------------------------------------------------------
 * Code schedule
 *------------------------------------------------------------------------------
-* Ten codes in fast mode, then six in low-power mode. Holds are 2.5 and 2
-* times the settling limits. Both mode changes come with a full-scale step:
-* the first load takes the reset state (code 0, low-power mode) to code 255
-* with FAST high, and the first low-power load goes back to code 0.
-* The first load comes 1.1 us after reset is released, so the reset state
-* can be sampled once the buffer has powered up. Last, the held code 200 is
-* loaded again with FAST high and then low, which changes the mode alone.
+* Ten codes in fast mode, then six in low-power mode. Fast holds are 2.5
+* times the fast-mode limit, and low-power holds of 500 ns are over the
+* low-power limit and twice the slowest low-power step, the mode change into
+* low-power mode. Both mode changes come with a full-scale step: the first
+* load takes the reset state (code 0, low-power mode) to code 255 with FAST
+* high, and the first low-power load goes back to code 0. The first load
+* comes 0.7 us after reset is released, so the reset state can be sampled
+* once the buffer has powered up. Last, the held code 200 is loaded again
+* with FAST high and then low, which changes the mode alone.
 
-.param first = 1300n
+.param first = 900n
 .param fhold = 250n
-.param lhold = 800n
+.param lhold = 500n
 .param lfirst = {first + 10 * fhold}
 .param mfirst = {lfirst + 6 * lhold}
 
@@ -125,7 +127,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save OUT CLK RST_N LOAD FAST CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD
-tran 1n 9650n
+tran 1n 7150n
 wrdata top_wave.txt v(OUT) v(CLK) v(RST_N) v(LOAD) v(FAST) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDD)
 .endc
 
