@@ -329,7 +329,7 @@ the register from its synthesised kit-cell netlist, and every passive from the
 kit. ngspice has no periodic noise analysis, so every noise figure is an
 estimate from .noise.
 
-The sign-off run also plants four faults, each a slip a designer could make,
+The sign-off run also plants five faults, each a slip a designer could make,
 and each must fail its row. They are listed in the table below.
 
 .. list-table::
@@ -340,7 +340,7 @@ and each must fail its row. They are listed in the table below.
      - Slip
      - Row that fails
    * - ladder_swapped_bits
-     - D5 and D6 cross at the bit drivers
+     - D5 and D6 cross at the inputs of the break-before-make gates
      - monotonic
    * - ladder_msb_switch_narrow
      - bit-7 VREFH switch 15 um wide instead of 150 um
@@ -348,6 +348,9 @@ and each must fail its row. They are listed in the table below.
    * - code_reg_mode_without_load
      - FASTQ taken at every clock edge, without LOAD
      - logic_failures
+   * - code_reg_d_ungated
+     - D[7:0] left ungated by PD, so the legs keep drawing reference current
+     - standby_vrefh
    * - pair_finger_on_inn
      - one INP finger of the input pair strapped to INN in the layout
      - LVS of ``signoff/wl_ota.toml``

@@ -258,7 +258,7 @@ The findings, their severity and their fixes are listed in the table below.
 The status of each test or run is given in the table below. "Sign-off run"
 is ``signoff run signoff/wicker_ladder.toml`` of this tree, in which wl_ota
 is simulated as extracted from its layout and every other block from its
-netlist. "Review run" is ``make review``, whose ``ota_op`` and
+netlist. For R18 to R28 it is the clean-clone CI run of commit bd671a5. "Review run" is ``make review``, whose ``ota_op`` and
 ``headroom_op`` run on the schematic and whose other benches run with the
 extracted core. "Crossings run" is ``make crossings``, on the schematic
 netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
@@ -366,3 +366,73 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        alone (``doc/failures.rst``), and wl_bias has a start-up. Sign-off run
        ``top``: power-up in 232 to 361 ns, against 500 to 760 ns without the
        start-up.
+   * - R18
+     - Covered. Sign-off run ``mode_step``: code 255 loaded with FAST 0 to 1
+       settles in 35.2 ns (tt), 46.8 ns (slow), 67.9 ns (slow_cold) and
+       32.6 ns (fast), against 106 to 126 ns before the boost, and code 0
+       loaded with FAST 1 to 0 in 167.6 to 228.4 ns. The probe of the folding
+       currents (review bench ``mode_step_currents`` on the schematic, at the
+       four locked corners and at fs, 1.62 V, 85 C and ss, 1.62 V, -20 C)
+       keeps M2A and M2B at 4.8 uA or more and the tail under M6 through both
+       mode steps. The step at the crossings is in ``doc/crossings.rst``.
+   * - R19
+     - Open against its aims. Sign-off run ``linearity``: OUT in fast mode
+       less OUT in low-power mode at codes 0, 128 and 255 is 0.37 to 0.55 LSB
+       (1.15 to 1.71 mV), against an aim of 0.25 LSB. A load of FAST 0 to 1
+       alone at a held code (``top`` at code 200, ``mode_step`` at code 128)
+       moves OUT by 50 to 67 mV and recovers within 1.6 mV in 20 to 35 ns; FAST
+       1 to 0 alone moves it by 16 to 21 mV and recovers in 162 to 222 ns, with
+       0 codes wrong. Before the boost the figures were 15 to 19 mV and 97 to
+       213 ns. The boost raised the first peak and shortened its recovery, and
+       the aim of one LSB needs a change of wl_ota or wl_buffer.
+   * - R20
+     - Covered. Sign-off run ``references``: the overlap charge of the falling
+       step is 0.006 to 0.010 pC (1.97 pC at tt before the break-before-make
+       stage), and that of the rising step -0.05 to -0.03 pC. The VREFH peak
+       on the falling step is 6.7 mA at tt and 10.7 mA at fast, the switches'
+       own gate charge.
+   * - R21
+     - Covered. ``tests/test_hybrid_design.py`` runs the sizing table without
+       a run and with a run folder that has no ``values.csv``, and finds no
+       settling figure in either.
+   * - R22
+     - Recorded. A probe of the low-power rise on the schematic at tt traced
+       the swing to M4, which cuts off while M5 alone slews OUT and turns on
+       from cutoff as the slew ends (failure note 1.18). No row is affected:
+       sign-off run ``settle_low_power`` gives 117.0 to 169.6 ns against
+       400 ns.
+   * - R23
+     - Covered. Sign-off run ``model``: the model's low-power settling is
+       within 12.2% (tt), 3.7% (slow), 2.0% (slow_cold) and 5.5% (fast) of the
+       extracted transistors, and its fast-mode settling within 8.4%, 7.8%,
+       0.7% and 4.7%, with VBP, VBN, VBPC and VBNC as states of the model
+       (failure notes 6.5 to 6.7).
+   * - R24
+     - Covered for the model. ``tests/test_model.py`` reads the flat, fingered
+       ladder of ``tests/cases/ladder_flat.spice`` (bare-transistor gates and
+       inverters, three- and two-finger switches, two dummy units and two
+       dummy transistors) as 25 units and 17 switches and solves it to the
+       schematic's levels. The faults on the drawn ladder come with its
+       layout.
+   * - R25
+     - Covered. Sign-off run ``standby``: VDD current with PD high and CLK
+       stopped 0.048 uA at tt (0.005 to 0.051 uA at the locked corners,
+       0.65 uA at ff, 1.98 V, 85 C), 0.75 uA with CLK at 100 MHz at tt, and
+       VREFH current 0.006 nA at tt. ``power_down``: wake-up in 138 to 205 ns
+       (fast mode) and 252 to 395 ns (low-power mode), 0 stored states missed,
+       with a load ignored in each power-down and PD high from power-up. The
+       register's Icarus bench drives 495 PD edges with 918 ignored loads and
+       has 0 failures. The fault ``code_reg_d_ungated`` fails
+       ``standby_vrefh``.
+   * - R26
+     - Covered. The mirror ratio stays in the master mirror and the boost ends
+       on each diode's level (R18).
+   * - R27
+     - Covered. The overlap is held by charge (R20), and the peaks and pin
+       levels are reported: VREFH falls to 0.493 V at fast on the falling
+       step and VREFL rises to 0.230 V at tt.
+   * - R28
+     - Covered. Sign-off run ``model``: the buffer's input offset is -0.51 mV
+       in fast mode and -1.08 mV in low-power mode at tt, and the model's
+       block runs give 1.12 to 1.67 mV between the modes at OUT.
+

@@ -24,6 +24,7 @@ EXPECTED = {
     "settle_fast": ["settle_ns"],
     "settle_low_power": ["settle_ns"],
     "register_step": ["register_wrong"],
+    "mode_step": ["settle_ns", "fall_settle_ns", "fast_on_peak_mv"],
     "top": ["codes_wrong"],
 }
 
@@ -37,6 +38,7 @@ BLOCKS = {
     "settle_fast": "buffer",
     "settle_low_power": "buffer",
     "register_step": "register",
+    "mode_step": "whole DAC",
     "top": "whole DAC",
 }
 

@@ -3,15 +3,18 @@
 wicker-ladder is an 8-bit voltage-output DAC for the column readout of a CMOS
 image sensor on SKY130. It sets the column ADC reference and injects test
 levels into a 4 pF column line. A code register drives a res_high_po R-2R
-ladder between VREFL (0.2 V) and VREFH (0.6 V) through nfet_01v8 switches and
-sky130_fd_sc_hd inverters. A two-stage buffer in a gain of two, a PMOS-input
-folded cascode with a common-source second stage and hybrid cascode
-compensation, drives the line from 0.4 to 1.2 V in steps of 3.125 mV. The
-FAST input selects the fast mode for per-row updates or the low-power mode,
-at a quarter of every bias current, for slow calibration levels.
+ladder between VREFL (0.2 V) and VREFH (0.6 V) through nfet_01v8 switches,
+each driven by sky130_fd_sc_hd inverters behind a break-before-make pair of
+kit gates. A two-stage buffer in a gain of two, a PMOS-input folded cascode
+with a common-source second stage and hybrid cascode compensation, drives the
+line from 0.4 to 1.2 V in steps of 3.125 mV. The FAST input selects the fast
+mode for per-row updates or the low-power mode, at a quarter of every bias
+current, for slow calibration levels, and a brief boost of the bias nodes
+keeps a mode change within the fast-mode settling limit. PD powers the whole
+DAC down and keeps the stored code and mode.
 
 ```
- CODE[7:0] FAST LOAD CLK RST_N
+ CODE[7:0] FAST LOAD CLK RST_N PD
         |
  +-------------+  D[7:0]  +-----------------+  LADDER   +--------------------+
  | wl_code_reg |--------->| wl_ladder       |---------->| wl_buffer          |--> OUT
@@ -21,6 +24,21 @@ at a quarter of every bias current, for slow calibration levels.
         +------------------------------------------------------^     ^
                            VREFH, VREFL                           IBIAS 20 uA
 ```
+
+The top cell wl_dac has the ports below.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| VREFH, VREFL | analog in | 0.6 V and 0.2 V references, each through 10 ohm at the source |
+| IBIAS | analog in | 20 uA sunk into an NMOS diode |
+| CLK | in | register clock, at most 100 MHz |
+| RST_N | in | asynchronous reset, active low: code 0 and the low-power mode |
+| LOAD | in | CODE and FAST are taken at the rising CLK edge while LOAD is high |
+| CODE[7:0] | in | DAC code |
+| FAST | in | 1 selects the fast mode |
+| PD | in | 1 powers the DAC down, asynchronous; loads are ignored and the stored code and mode return on wake |
+| OUT | analog out | 0.4 to 1.2 V into 4 pF |
 
 ## 1 Results
 
