@@ -254,7 +254,9 @@ cut. The output stage is off and OUT falls to VSS through the divider. The
 IBIAS diode keeps sinking the bench current, which is not VDD power. When PD
 falls the bias block restarts through its start-up branch and OUT settles at
 the stored code in the stored mode. Section 7 gives the standby currents and
-the wake-up times.
+the wake-up times. The leakage is highest on fast silicon at 1.98 V and 85 C,
+which no signed-off corner reaches, where the same run gives 0.65 uA with CLK
+stopped.
 
 Each leg of the ladder breaks before it makes, so no current flows from VREFH
 to VREFL through a leg during a code change. On a full-scale step each
@@ -362,3 +364,11 @@ The divider's own design rule, a feedback factor within 2% of 0.5 up to
 (``settle_fast``, extracted core), so the item stays open in
 ``signoff/pending`` with its figures and its three recorded attempts. The
 crossings of the corners are given in ``doc/crossings.rst``.
+
+Three figures of the mode change miss their aims, which are not limits. OUT
+moves by 0.37 to 0.55 LSB between the modes at a held code, against an aim
+of 0.25 LSB, so a calibration level should be taken in the mode that uses
+it. A load of FAST 0 to 1 alone at a held code moves OUT by 50 to 67 mV for 20
+to 35 ns, and FAST 1 to 0 alone by 16 to 21 mV for 162 to 222 ns, against an
+aim of one LSB. The boost that keeps the mode step within 100 ns raised the
+first of these from about 16 mV.

@@ -480,10 +480,12 @@ the gate-drain capacitance of M5, and M5 and the tail follow it.
 6.6 Fast fall settling on the edge of the band
 ----------------------------------------------
 
-With the mode-change boost in wl_bias, the fast-mode fall at tt undershoots its
-final level by 1.52 mV, just inside the 1.6 mV band, so the transistors settle
-in 30.4 ns where a slightly deeper undershoot gave 39.2 ns before (bench
-``model`` at tt, extracted core). The model's fall, 35.4 ns, came out 16.3%
+With the first mode-change boost in wl_bias (commit b6b31a5), the fast-mode
+fall at tt undershot its final level by 1.52 mV, just inside the 1.6 mV band,
+so the transistors settled in 30.4 ns where a slightly deeper undershoot gave
+39.2 ns before (bench ``model`` at tt, extracted core). A settling time taken
+against a band jumps where an undershoot meets the band's edge, so the model
+must follow the undershoot as well as the slew. The model's fall, 35.4 ns, came out 16.3%
 long, over the 15% of the model's agreement row. With the bias levels in the
 model (6.7) its fall at tt is 34.0 ns against the transistors' 30.4 ns, 11.8%.
 
