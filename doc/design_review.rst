@@ -357,10 +357,13 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
      - Covered. Sign-off run ``loop_gain``: one unity crossing up to 2 GHz in
        every case, and a gain margin of at least 19.7 dB (fast).
    * - R16
-     - Covered. M3 was widened to 96 um, M7 lengthened to 2 um and VBPC
-       resized, so the crossings run keeps every device at least 51.1 mV
-       from saturation at all fourteen corners. The headroom row of the
-       crossings configuration holds it.
+     - Covered for M3B and M7B. M3 was widened to 96 um, M7 lengthened to
+       2 um and VBPC resized, so the crossings run kept every device at least
+       51.1 mV from saturation at all fourteen corners. The headroom row of
+       the crossings configuration holds it. In the crossings run of commit
+       38a774b, with the bias block's boost and power-down switches, the input
+       pair's B half keeps only 49.4 mV at fs, 1.62 V, 85 C, which is listed
+       in ``signoff/pending``.
    * - R17
      - Covered. The cause was a chain of bias nodes, not the VBPC capacitor
        alone (``doc/failures.rst``), and wl_bias has a start-up. Sign-off run

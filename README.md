@@ -133,7 +133,7 @@ Longer runs, which CI does not make, are listed below.
 | Command | What it does |
 |---|---|
 | `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points, the bias block in power-down, the folding currents through the mode changes and the design script), from `review/crossings.toml` |
-| `make crossings` | nine block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (110 to 175 CPU minutes, `CROSS_JOBS` runs at a time) |
+| `make crossings` | ten block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (about 300 CPU minutes, `CROSS_JOBS` runs at a time) |
 | `make plots` | the benches at tt that the datasheet's curves read, and the curves in `doc/` |
 | `make model-records` | the model bench at the four corners and its long records (100,000 Monte Carlo samples a corner and the noise density) in `doc/model_records.rst` |
 | `make datasheet RUN_LABEL="..."` | the datasheet's result tables, `doc/datasheet_results.rst`, from the last `signoff run` in `build/signoff/wicker_ladder`, named by RUN_LABEL |
