@@ -141,7 +141,7 @@ and was not kept.
 
 The first boost switched its sources at the boost devices' sources, which
 coupled the switched node through Cgs: at tt VBP rose 19 mV and VBN fell
-26 mV before the boost began (bench ``mode_step``). The switches now sit on
+26 mV before the boost began (bench ``mode_step``, extracted core). The switches now sit on
 the drains.
 
 1.15 Mode-change boost weak at slow_cold
@@ -149,7 +149,8 @@ the drains.
 
 The first boost NMOS was 0.5 um long with its gate at the 2 um reference
 level, so at ss and -20 C it carried far less than the master units, VBP moved
-only 20 mV of its 90 mV step during the pulse and the step took 139 ns. The
+only 20 mV of its 90 mV step during the pulse and the step took 139 ns
+(bench ``mode_step``, extracted core). The
 boost now uses master units of 1.9/2.
 
 1.16 Fast units' gate lagged at slow_cold
@@ -157,8 +158,8 @@ boost now uses master units of 1.9/2.
 
 The 0.42 um switch that joins the three fast master units to the reference
 passed about 0.74 V at slow_cold, and their gate reached IBIAS about 100 ns
-after FASTQ, so the mode step took 93 ns. It is now 2 um wide, and the step
-takes 48 ns.
+after FASTQ, so the mode step took 93 ns (bench ``mode_step``, extracted core).
+It is now 2 um wide, and the step takes 48 ns.
 
 1.17 Master gate dipped at the end of the boost
 -----------------------------------------------
@@ -166,7 +167,8 @@ takes 48 ns.
 The power-down switch between IBIAS and the master gates was 0.42 um wide, and
 releasing the boost drains pulled the master gate 43 mV down through it. VBP
 then went 11 mV above its level and came back with the diode's time constant
-of about 40 ns. The switch is now 2 um wide.
+of about 40 ns (bench ``mode_step``, extracted core). The switch is now 2 um
+wide.
 
 1.18 Driver cut off at the end of the low-power rise
 ----------------------------------------------------
@@ -230,7 +232,7 @@ Each bit's first inverter turned the VREFL switch on one inverter delay before
 the second turned the VREFH switch off, so on a falling bit both switches of a
 leg conducted. A 255 to 0 step drew 15.0 mA peak from VREFH at tt and 19.3 mA
 at fast, with an overlap charge of 1.97 and 2.26 pC, and the pins fell to
-0.450 and 0.326 V at tt (bench ``references``). Each leg now has an or2_1 and a
+0.450 and 0.326 V at tt (bench ``references``, extracted core). Each leg now has an or2_1 and a
 nand2b_1 ahead of its inverters, each taking the other switch's gate as its
 second input, so neither switch turns on before the other is off. The overlap
 charge is under 0.01 pC at every corner, for 0.39 ns more fast settling at
