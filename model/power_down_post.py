@@ -5,8 +5,8 @@
 import sys
 
 from model.settle_post import LEVEL_LSB, LSB, SETTLED_SHARE, entry_time, ideal
-from model.waveform import (GUARD, Load, WaveformError, decode_loads, format_number, rising_crossings,
-                            run_post, supply_level, value_at)
+from model.waveform import (GUARD, Load, WaveformError, decode_loads, falling_crossings, format_number,
+                            rising_crossings, run_post, supply_level, value_at)
 
 LINE_LSB = 1
 MODE_NAME = {1: "fast", 0: "low_power"}
@@ -17,10 +17,6 @@ WAVE_FILE = "power_down_wave.txt"
 #------------------------------------------------------------------------------
 # Events
 #------------------------------------------------------------------------------
-
-def falling_crossings(time, signal, level):
-    return rising_crossings(time, -signal, -level)
-
 
 def power_downs(columns):
     """(PD rise, PD fall) of each power-down. A rise before VDD is up is PD

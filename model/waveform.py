@@ -102,6 +102,11 @@ def rising_crossings(time, signal, level):
     return times
 
 
+def falling_crossings(time, signal, level):
+    """Times at which the signal falls through level, linearly interpolated."""
+    return rising_crossings(time, -signal, -level)
+
+
 def supply_level(columns):
     vdd = float(np.max(columns["vdd"]))
     if vdd < 1.0:
