@@ -21,7 +21,7 @@ VPD   PD   0    0
 *------------------------------------------------------------------------------
 
 XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
-XDUT  INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota
+XDUT  INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota
 XFB   OUT FB 0 wl_feedback
 CL    OUT  0    4p
 

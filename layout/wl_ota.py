@@ -256,6 +256,8 @@ FOLD_Y   = 43.8      # M6, M2, M4
 INPUT_Y  = 57.0      # M10, M1, M3, M7
 VSS_Y    = 42.4
 VDD_Y    = (10.75, 71.0)
+PD_X     = 73.5      # power-down column, right of M4 and M7
+PD_TRUNK = 78.5
 
 
 def build():
@@ -295,7 +297,7 @@ def build():
     # Folding band: M6A M6B interdigitated, M2A M2B, M4
     #--------------------------------------------------------------------------
 
-    tap(LEFT - 0.5, 63.5, VSS_Y, "p")
+    tap(LEFT - 0.5, PD_TRUNK, VSS_Y, "p")
     m6_nets = ["VSS", "XA", "VSS", "XB", "VSS", "XB", "VSS", "XA"] * 2 + ["VSS"]
     m6 = mos(LEFT, FOLD_Y, 10.5, 2.0, m6_nets, "n", top="VBN")
     m2a = mos(47.5, FOLD_Y, 8.0, 0.3, ["XA", "V1", "XA"], "n", top="VBNC")
@@ -308,7 +310,33 @@ def build():
     bus([m6, m2a], "XA", fold["XA"])
     bus([m6, m2b], "XB", fold["XB"])
     bus([m2b], "G", fold["G"], x1=51.75)
-    bus([m2a], "V1", fold["V1"], x1=45.75, x2=56.5)
+    #--------------------------------------------------------------------------
+    # Power-down column: inverter, V1 to VSS and G to VDD
+    #--------------------------------------------------------------------------
+
+    pd_n = mos(PD_X, FOLD_Y + 5.6, 2.2, 0.3, ["V1", "VSS", "PDB"], "n", top="PD")
+    pd_p = mos(PD_X, INPUT_Y + 9.0, 2.2, 0.35, ["G", "VDD", "PDB"], "p", top="PDB", bottom="PD",
+               sides="tb")
+    extend([pd_n], "VSS", VSS_Y)
+    extend([pd_p], "VDD", VDD_Y[1])
+
+    bus([m2a, pd_n], "V1", fold["V1"], x1=45.75, x2=56.5)
+    bus([pd_n], "PDB", fold["V1"] - 1.05, x2=PD_TRUNK)
+    bus([pd_p], "PDB", INPUT_Y + 10.0, x2=PD_TRUNK)
+    trunk(PD_TRUNK, fold["V1"] - 1.05, INPUT_Y + 10.0, [fold["V1"] - 1.05, INPUT_Y + 10.0])
+
+    # The p gate strap of PDB crosses the VDD strip on met2
+    gate_x, gate_y = (pd_p.straps["t"][0] + pd_p.straps["t"][1]) / 2, pd_p.straps["t"][2]
+    via("via1", gate_x, gate_y)
+    drain_x = pd_p.centers("PDB")[0]
+    box("met2", gate_x - 0.175, gate_y - 0.175, drain_x + 0.4, gate_y + 0.175)
+    box("met2", drain_x - 0.4, INPUT_Y + 10.0, drain_x + 0.4, gate_y + 0.175)
+
+    # PD from the n gate strap up to the p gate strap
+    pd_x, pd_y = (pd_p.straps["b"][0] + pd_p.straps["b"][1]) / 2, pd_p.straps["b"][2]
+    via("via1", pd_x, pd_y)
+    via("via1", pd_x, pd_n.straps["t"][2])
+    box("met2", pd_x - 0.175, pd_n.straps["t"][2], pd_x + 0.175, pd_y)
     bus([m4], "OUT", fold["XA"], x1=54.0)
 
     # V1 up to the M4 gate strap
@@ -328,8 +356,8 @@ def build():
     m3a = mos(40.5, INPUT_Y, 12.0, 0.35, ["YA", "V1"] * 4 + ["YA"], "p", top="VBPC")
     m3b = mos(50.4, INPUT_Y, 12.0, 0.35, ["YB", "G"] * 4 + ["YB"], "p", top="VBPC")
     m7 = mos(60.3, INPUT_Y, 12.0, 2.0, ["YB", "VDD", "YA", "VDD", "YB"], "p", bottom="G")
-    tap(LEFT - 0.5, m7.right + 0.5, VDD_Y[1], "n")
-    box("nwell", LEFT - 1.0, INPUT_Y - 1.0, m7.right + 1.0, VDD_Y[1] + 1.0)
+    tap(LEFT - 0.5, PD_TRUNK + 0.4, VDD_Y[1], "n")
+    box("nwell", LEFT - 1.0, INPUT_Y - 1.0, PD_TRUNK + 0.9, VDD_Y[1] + 1.0)
 
     # The dummies sit 0.3 um off the pair, so one psdm covers all three
     box("psdm", dummies[0].x - 0.125, INPUT_Y - 0.125, dummies[1].right + 0.125, INPUT_Y + 12.125)
@@ -358,6 +386,12 @@ def build():
     trunk(45.75, fold["V1"], entry["S"], [fold["V1"], entry["S"]])
     trunk(51.75, fold["G"], entry["G"], [fold["G"], entry["G"]])
     stack(51.75, strap_to(m7, "b", 51.75), "met1", "met3")
+
+    # G on to the power-down pull-up
+    g_x = PD_X - 0.5
+    stack(g_x, strap_to(m7, "b", g_x), "met1", "met2")
+    bus([pd_p], "G", INPUT_Y + 10.0, x1=g_x)
+    box("met2", g_x - 0.4, m7.straps["b"][2], g_x + 0.4, INPUT_Y + 10.0)
     trunk(54.0, out_tracks[1], fold["XA"], [fold["XA"]])
     box("met3", sheet[1] - 0.5, out_tracks[1] - 0.4, 54.4, out_tracks[1] + 0.4)
 
@@ -389,10 +423,12 @@ def build():
     pin("met1", "VBNC", m2a.straps["t"][1] + 0.5, m2a.straps["t"][2])
     pin("met1", "VDD", 30.0, VDD_Y[1])
     pin("met1", "VSS", 30.0, VSS_Y)
+    pin("met2", "PD", pd_x, (pd_n.straps["t"][2] + pd_y) / 2)
 
     return {
         "M5": span(m5_low, m5_high), "M6": span(m6), "M2": span(m2a, m2b), "M4": span(m4),
         "M10": span(m10), "M1": span(m1), "M3": span(m3a, m3b), "M7": span(m7),
+        "PD": span(pd_n, pd_p),
         "Ca": (ca_x, CAP_Y, ca_x + CAP_SIDE, CAP_Y + CAP_SIDE),
         "Cs": (cs_x, CAP_Y, cs_x + CAP_SIDE, CAP_Y + CAP_SIDE),
     }

@@ -344,9 +344,14 @@ ROLES = {
 CAPACITORS = {"ca": {"xa", "out"}, "cs": {"ya", "out"}}
 
 
+# Gates of the power-down switches, which are off whenever the buffer runs
+POWER_DOWN_GATES = {"pd", "pdb"}
+
+
 def roles(ota):
-    """Every device of wl_ota by role; dummies (all terminals on one rail) are set apart."""
-    found = {name: [] for name in list(ROLES) + list(CAPACITORS) + ["dummy", "wire"]}
+    """Every device of wl_ota by role; dummies (all terminals on one rail) and
+    the power-down switches are set apart."""
+    found = {name: [] for name in list(ROLES) + list(CAPACITORS) + ["dummy", "power_down", "wire"]}
     for device in ota.devices:
         if device.name[0] in "cC":
             found["wire"].append(device)
@@ -363,6 +368,9 @@ def roles(ota):
         terminals = {node.lower() for node in device.nodes}
         if len(terminals) == 1 and terminals <= {"vdd", "vss"}:
             found["dummy"].append(device)
+            continue
+        if device.gate() in POWER_DOWN_GATES:
+            found["power_down"].append(device)
             continue
         kind = "pfet" if device.is_pfet() else "nfet"
         name = next((key for key, (k, gate, ends, _) in ROLES.items()
@@ -389,7 +397,7 @@ def buffer_deck(corner, header, netlist, found, fast, level, noise):
             echo("out_v", "v(out)"), echo("fb_v", "v(xbuf.fb)")]
     body += [echo(f"node_{node}", f"v(xbuf.xota.{node})") for node in NODES]
     for role, devices in found.items():
-        if role in ("dummy", "wire"):
+        if role in ("dummy", "power_down", "wire"):
             continue
         for device in devices:
             key = device.name.lower()
@@ -408,7 +416,7 @@ def divider_deck(corner, header, netlist, fast, level):
     """Open-loop DC gain with the loop closed at DC only, and the divider alone."""
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
             "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
-            "XOTA INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota",
+            "XOTA INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota",
             "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}",
             f"VINP INP 0 DC {level} AC 1",
             "LS FB INN 1e9", "CS INN 0 1",
@@ -495,7 +503,7 @@ def bias_deck(corner, header, netlist, fast, level):
     leaving its DC level to the loop."""
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
             "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
-            "XOTA INP INN OUT VBP VBPC VBN VBNC VDD 0 wl_ota",
+            "XOTA INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota",
             "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}", *buffer_wires(),
             f"VINP INP 0 DC {level}",
             "LS FB INN 1e9", "CS INN 0 1",

@@ -9,7 +9,7 @@
 *------------------------------------------------------------------------------
 
 XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD VSS wl_bias
-XOTA  IN FB OUT VBP VBPC VBN VBNC VDD VSS wl_ota
+XOTA  IN FB OUT VBP VBPC VBN VBNC PD VDD VSS wl_ota
 XFB   OUT FB VSS wl_feedback
 
 *------------------------------------------------------------------------------

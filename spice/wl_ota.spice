@@ -2,7 +2,7 @@
 * wl_ota.spice  folded-cascode OTA, hybrid cascode compensation
 *==============================================================================
 
-.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC VDD VSS
+.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC PD VDD VSS
 
 *------------------------------------------------------------------------------
 * Tail and input pair
@@ -72,6 +72,22 @@ XM4   OUT  V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=48 l=0.5
 * M5: 25 bias units, 260 uA fast, enough to slew 4 pF up with the divider on
 XM5   OUT  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 m=25
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+*------------------------------------------------------------------------------
+* Power-down
+*------------------------------------------------------------------------------
+
+* wl_bias turns every level off in power-down, which leaves V1 and G with no
+* driver. V1 floated up to 0.87 V and M4 clamped OUT near VSS, so V1 is taken
+* to VSS and G to VDD, and OUT is then loaded by the divider alone.
+XPIN  PDB  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.2 l=0.3
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPIP  PDB  PD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPV1  V1   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.2 l=0.3
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+XPG   G    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 *------------------------------------------------------------------------------
 * Hybrid cascode compensation
