@@ -86,6 +86,7 @@ review: netlist layout
 	$(SIGNOFF) sim $(REVIEW) buffer_step --corner tt,slow -j 2 --out $(REVIEW_OUT)/buffer_step || status=1; \
 	$(SIGNOFF) sim $(REVIEW) register_step --corner tt --out $(REVIEW_OUT)/register_step || status=1; \
 	$(SIGNOFF) sim $(REVIEW) bias_pd --corner tt,ff_1v98_85c -j 2 --out $(REVIEW_OUT)/bias_pd || status=1; \
+	$(SIGNOFF) sim $(REVIEW) pd_levels --schematic --corner ff_1v98_85c,slow_cold -j 2 --out $(REVIEW_OUT)/pd_levels || status=1; \
 	$(SIGNOFF) sim $(REVIEW) mode_step_currents --schematic --corner tt,slow,slow_cold,fast,fs_1v62_85c,ss_1v62_m20c \
 	  -j 3 --out $(REVIEW_OUT)/mode_step_currents || status=1; \
 	$(MAKE) design/hybrid_design.txt || status=1; \

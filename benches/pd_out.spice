@@ -12,14 +12,16 @@ pd_out: wl_dac OUT current in power-down with the line driven from outside at 0.
 *------------------------------------------------------------------------------
 * Schedule
 *------------------------------------------------------------------------------
-* Code 200 is loaded in fast mode and PD rises 400 ns later, so every node of
+* Code 200 is loaded in fast mode and PD rises 300 ns later, so every node of
 * the buffer goes into power-down from its operating point. Another driver
-* then takes the line to 0.4 V and to 1.2 V through 1 kohm.
+* then takes the line to 0.4 V and to 1.2 V through 1 kohm. The clock stops
+* after the load, because its edges set the time step of the whole run.
 
 .param load    = 400n
-.param sleep   = 800n
-.param attach  = 900n
-.param high    = 1500n
+.param pause   = 451n
+.param sleep   = 700n
+.param attach  = 800n
+.param high    = 1200n
 
 *------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -37,7 +39,9 @@ Iibias 0        IBIAS {ibias}
 *------------------------------------------------------------------------------
 * Code 200 is 11001000.
 
-Vclk  clk_src  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+Vclk  clk_run  0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+Vgate clk_gate 0 PWL(0 1 {pause} 1 {pause+tedge} 0)
+Bclk  clk_src  0 V = v(clk_run) * v(clk_gate)
 Rclk  clk_src  CLK 100
 Vrst  rst_src  0 PWL(0 0 200n 0 {200n+tedge} {vdd})
 Rrst  rst_src  RST_N 100
@@ -78,13 +82,13 @@ Bref   REFM   0 I = v(ATTACH) * (v(REFM) - v(FORCE)) / 1k
 *------------------------------------------------------------------------------
 * Currents
 *------------------------------------------------------------------------------
-* Each current is averaged over the last 200 ns of its level. The averages
+* Each current is averaged over the last 100 ns of its level. The averages
 * start at a value no run can give, so a failed measure cannot pass.
 
 .control
 set num_threads=1
 save OUT REF i(Vout) i(Vref) xdac.xbuffer.xota.v1 xdac.xbuffer.xota.g
-tran 1n 2100n
+tran 1n 1600n
 
 let loaded = -1
 let out_low = 1
@@ -93,13 +97,13 @@ let ref_low = 1
 let ref_high = 1
 let level_low = -1
 let level_high = -1
-meas tran loaded     find v(OUT) at=790n
-meas tran out_low    avg i(Vout) from=1300n to=1500n
-meas tran ref_low    avg i(Vref) from=1300n to=1500n
-meas tran level_low  avg v(OUT)  from=1300n to=1500n
-meas tran out_high   avg i(Vout) from=1900n to=2100n
-meas tran ref_high   avg i(Vref) from=1900n to=2100n
-meas tran level_high avg v(OUT)  from=1900n to=2100n
+meas tran loaded     find v(OUT) at=690n
+meas tran out_low    avg i(Vout) from=1100n to=1200n
+meas tran ref_low    avg i(Vref) from=1100n to=1200n
+meas tran level_low  avg v(OUT)  from=1100n to=1200n
+meas tran out_high   avg i(Vout) from=1500n to=1600n
+meas tran ref_high   avg i(Vref) from=1500n to=1600n
+meas tran level_high avg v(OUT)  from=1500n to=1600n
 if out_low > 0 | ref_low > 0 | out_high > 0 | ref_high > 0
   echo "error: an OUT current was not measured"
   quit 1
