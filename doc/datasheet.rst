@@ -250,7 +250,11 @@ its own diode level. Sections 5 and 6 give both cases at each corner.
 
 While PD is high every bias current stops. The master mirror's gates go to
 VSS, VBP and VBPC to VDD, VBN and VBNC to VSS, and the start-up branch is
-cut. The output stage is off and OUT falls to VSS through the divider. The
+cut. In wl_ota the gate of the output driver M4 is pulled to VSS and the
+mirror's diode node to VDD, so both output devices are off and OUT falls to
+VSS through the divider. Another source can then drive the column line, and
+OUT loads it with the divider's 80 kohm and leakage only (row
+pd_out_current). The
 IBIAS diode keeps sinking the bench current, which is not VDD power. When PD
 falls the bias block restarts through its start-up branch and OUT settles at
 the stored code in the stored mode. Section 7 gives the standby currents and
@@ -309,11 +313,12 @@ model-records``.
 11 Layout of the buffer core
 ============================
 
-wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 72.1 x 71.5 um. The
+wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 79.1 x 71.5 um. The
 input pair is laid out A B B A by groups of four 12 um fingers with a dummy at
 each end. The NMOS folding sinks M6A and M6B are interdigitated A B B A
 twice, the mirror M7A and M7B B A A B, and Ca and Cs are equal 18.4 um
-cap_mim_m3_1 plates in a band of their own. The configuration
+cap_mim_m3_1 plates in a band of their own. The power-down inverter and the
+pulls of V1 and G sit in a column at the right edge. The configuration
 ``signoff/wl_ota.toml`` passes Magic's and the kit's KLayout DRC with no
 error and matches the schematic in netgen. The extracted netlist (capacitance
 only) is simulated for every figure marked extracted.
@@ -331,7 +336,7 @@ the register from its synthesised kit-cell netlist, and every passive from the
 kit. ngspice has no periodic noise analysis, so every noise figure is an
 estimate from .noise.
 
-The sign-off run also plants five faults, each a slip a designer could make,
+The sign-off run also plants six faults, each a slip a designer could make,
 and each must fail its row. They are listed in the table below.
 
 .. list-table::
@@ -356,6 +361,10 @@ and each must fail its row. They are listed in the table below.
    * - pair_finger_on_inn
      - one INP finger of the input pair strapped to INN in the layout
      - LVS of ``signoff/wl_ota.toml``
+   * - ota_v1_floating_in_pd
+     - the power-down pull of V1 left out of wl_ota, in the schematic and the
+       drawn core alike
+     - pd_out_current
 
 The divider's own design rule, a feedback factor within 2% of 0.5 up to
 30 MHz, misses at four corner crossings with the extracted core (2.1 to
