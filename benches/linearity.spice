@@ -24,14 +24,18 @@ VPD   PD    0      0
 * Code inputs
 *------------------------------------------------------------------------------
 
-VD0   S0    0      0
-VD1   S1    0      0
-VD2   S2    0      0
-VD3   S3    0      0
-VD4   S4    0      0
-VD5   S5    0      0
-VD6   S6    0      0
-VD7   S7    0      0
+* Each bit is taken from the swept CODE level, so that one .dc steps the
+* whole code and every point starts from the solution of the code before it.
+* The half LSB rounds CODE, so a step of 127.5 lands on codes 0, 128 and 255.
+VCODE CODE  0      0
+BD0   S0    0      V = {vdd}*(floor((v(code)+0.5)/1)   - 2*floor((v(code)+0.5)/2))
+BD1   S1    0      V = {vdd}*(floor((v(code)+0.5)/2)   - 2*floor((v(code)+0.5)/4))
+BD2   S2    0      V = {vdd}*(floor((v(code)+0.5)/4)   - 2*floor((v(code)+0.5)/8))
+BD3   S3    0      V = {vdd}*(floor((v(code)+0.5)/8)   - 2*floor((v(code)+0.5)/16))
+BD4   S4    0      V = {vdd}*(floor((v(code)+0.5)/16)  - 2*floor((v(code)+0.5)/32))
+BD5   S5    0      V = {vdd}*(floor((v(code)+0.5)/32)  - 2*floor((v(code)+0.5)/64))
+BD6   S6    0      V = {vdd}*(floor((v(code)+0.5)/64)  - 2*floor((v(code)+0.5)/128))
+BD7   S7    0      V = {vdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
 RD0   S0    D0     100
 RD1   S1    D1     100
 RD2   S2    D2     100
@@ -53,37 +57,34 @@ CL    OUT   0      4p
 * Sweep
 *------------------------------------------------------------------------------
 
-.csparam high = {vdd}
-
 .control
 set num_threads=1
 set noaskquit
 
-* The buffer's operating point needs gmin stepping at every code, so the
-* direct Newton attempt is skipped to save about a quarter of the run.
+* The cold solves need gmin stepping, so their direct Newton attempt is skipped
 option noopiter
 
-* Loop variables live in the constant plot because every op opens a new plot,
-* which is destroyed once its level has been copied out.
+* The run's .spiceinit sets ngbehavior=hsa, and in HSPICE mode ngspice solves
+* every .dc point from scratch, which this buffer only does with gmin stepping.
+* ngspice reads the mode again each time a file is sourced, so it is cleared
+* here, after the netlist was read in hsa mode, and restored after the sweeps.
+set behaviour = "$ngbehavior"
+unset ngbehavior
+echo "*ng_script" > compat_mode.ngs
+source compat_mode.ngs
+
+* Fast mode, all 256 codes
 setplot const
 let levels = vector(256)*0 - 1
-
+dc vcode 0 255 1
+let swept = length(v(out))
 let code = 0
-while code < 256
-  let bits = code
-  let bit = 0
-  while bit < 8
-    let level = high*(bits - 2*floor(bits/2))
-    let bits = floor(bits/2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let const.levels[code] = v(out)
-  destroy
-  setplot const
+while code < swept
+  let const.levels[code] = v(out)[code]
   let code = code + 1
 end
+destroy
+setplot const
 
 * Low-power mode at codes 0, 128 and 255, for the offset and the shift
 * between the modes at a held code
@@ -92,22 +93,18 @@ let held = vector(3)
 let held[1] = 128
 let held[2] = 255
 let low_levels = vector(3)*0 - 1
+dc vcode 0 255 127.5
+let swept = length(v(out))
 let index = 0
-while index < 3
-  let bits = held[index]
-  let bit = 0
-  while bit < 8
-    let level = high*(bits - 2*floor(bits/2))
-    let bits = floor(bits/2)
-    alter vd$&bit dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let const.low_levels[index] = v(out)
-  destroy
-  setplot const
+while index < swept
+  let const.low_levels[index] = v(out)[index]
   let index = index + 1
 end
+destroy
+setplot const
+
+set ngbehavior = "$behaviour"
+source compat_mode.ngs
 
 * codes left at -1 V failed to solve, and the post script rejects them
 set wr_vecnames
