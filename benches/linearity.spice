@@ -26,7 +26,8 @@ VPD   PD    0      0
 
 * Each bit is taken from the swept CODE level, so that one .dc steps the
 * whole code and every point starts from the solution of the code before it.
-* The half LSB rounds CODE, so a step of 127.5 lands on codes 0, 128 and 255.
+* The half LSB rounds CODE, because its solved level can fall a little short
+* of the whole code (127.4999999999 for 128 at fast).
 VCODE CODE  0      0
 BD0   S0    0      V = {vdd}*(floor((v(code)+0.5)/1)   - 2*floor((v(code)+0.5)/2))
 BD1   S1    0      V = {vdd}*(floor((v(code)+0.5)/2)   - 2*floor((v(code)+0.5)/4))
@@ -93,15 +94,16 @@ let held = vector(3)
 let held[1] = 128
 let held[2] = 255
 let low_levels = vector(3)*0 - 1
-dc vcode 0 255 127.5
-let swept = length(v(out))
 let index = 0
-while index < swept
-  let const.low_levels[index] = v(out)[index]
+while index < 3
+  let value = held[index]
+  alter vcode dc = $&value
+  op
+  let const.low_levels[index] = v(out)
+  destroy
+  setplot const
   let index = index + 1
 end
-destroy
-setplot const
 
 set ngbehavior = "$behaviour"
 source compat_mode.ngs

@@ -6,7 +6,6 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-import pytest
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "linearity.spice"
@@ -20,7 +19,7 @@ def code_inputs():
     return lines
 
 
-def sweep_bits(tmp_path, stop, step):
+def sweep_bits(tmp_path, stop, step, start=0):
     """Sweep the bench's own code sources with VDD at 1 V and return the
     swept levels and the eight bit levels."""
     loads = [f"RL{bit} S{bit} 0 1k" for bit in range(BITS)]
@@ -33,7 +32,7 @@ def sweep_bits(tmp_path, stop, step):
         *loads,
         ".control",
         "set wr_singlescale",
-        f"dc vcode 0 {stop} {step}",
+        f"dc vcode {start} {stop} {step}",
         f"wrdata bits.txt {names}",
         ".endc",
         ".end",
@@ -61,10 +60,10 @@ def test_every_code_drives_its_own_bits(tmp_path):
 
 
 #------------------------------------------------------------------------------
-# Low-power sweep
+# Rounding
 #------------------------------------------------------------------------------
 
-def test_half_step_lands_on_the_held_codes(tmp_path):
-    levels, bits = sweep_bits(tmp_path, 255, 127.5)
-    assert levels.tolist() == pytest.approx([0, 127.5, 255])
-    np.testing.assert_array_equal(bits, expected_bits([0, 128, 255]))
+def test_levels_near_a_code_drive_that_code(tmp_path):
+    levels, bits = sweep_bits(tmp_path, 255.4, 0.2, start=-0.4)
+    codes = np.clip(np.rint(levels), 0, 255).astype(int)
+    np.testing.assert_array_equal(bits, expected_bits(codes))
