@@ -26,8 +26,8 @@ VPD   PD    0      0
 
 * Each bit is taken from the swept CODE level, so that one .dc steps the
 * whole code and every point starts from the solution of the code before it.
-* The half LSB rounds CODE, because its solved level can fall a little short
-* of the whole code (127.4999999999 for 128 at fast).
+* The half LSB rounds CODE, because its solved level carries round-off (a
+* source at 127.5 was read as 127.4999999999 at fast).
 VCODE CODE  0      0
 BD0   S0    0      V = {vdd}*(floor((v(code)+0.5)/1)   - 2*floor((v(code)+0.5)/2))
 BD1   S1    0      V = {vdd}*(floor((v(code)+0.5)/2)   - 2*floor((v(code)+0.5)/4))
