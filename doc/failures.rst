@@ -217,13 +217,27 @@ once. The included deck's plain title line was read as a netlist line
 ("unknown parameter"). The title line of ``linearity`` now starts with ``*``,
 which the deck run alone also accepts.
 
-2.5 Every code needs gmin stepping
-----------------------------------
+2.5 Every code needed gmin stepping
+-----------------------------------
 
-The buffer's operating point needs gmin stepping at every code of the sweep,
-even from the neighbouring solution. The cause is not found. ``option
-noopiter`` saves about 25% of the run time, and the first driver of each bit is
-an inv_2 to cut the transistors that the sweep solves.
+The bench ``linearity`` solved each of its 259 codes from scratch with gmin
+stepping (259 notes in its log and 53 s of ngspice time at tt, extracted
+core), and a ``.dc`` sweep fell back at almost every point as well. The
+buffer is not the cause. The sign-off runs start ngspice with
+``ngbehavior=hsa``, and in that mode ngspice solves every ``.dc`` point as a
+new operating point. A buffer swept over an unrelated source, whose solution
+never changes, fell back at every point in that mode and at none without it.
+The bench now steps the code with one ``.dc`` of a CODE source that drives
+the eight bits through behavioural sources, and clears the mode after the
+netlist has been read, because ngspice reads it again whenever a file is
+sourced. The three low-power codes stay operating points, because a
+half-code step of the sweep landed on code 127 at fast. At tt the log holds 5
+notes and the bench takes 7.3 s. Every figure at tt, slow and fast is
+unchanged to its seventh digit, and at slow_cold one differs by one unit
+there. ``linearity_mc`` at slow_cold fell from 75.4 to 8.5 CPU minutes, with
+260 notes against 16,576, and its levels agree within 1e-10 V. At fast, 135
+codes still fall back, because the nfet_01v8 ladder switches at ff and -20 C
+stop Newton from converging from the neighbouring code.
 
 2.6 Leg switches overlapped on falling bits
 -------------------------------------------
