@@ -159,8 +159,15 @@ XSUL  KICK VSS  SUL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUD  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSUP  VBP  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XSUP  VBP  KICK SUG  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* XSUG lets the kick act only while GM carries master current. Without IBIAS
+* nothing held VBN up after a kick, so KICK fired again at about 3.3 MHz and
+* OUT rippled by 60 mV. At 4 um its drop beside XSUP stays small at GM's level.
+XSUG  SUG  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+CWSUG SUG  VSS  1f
 
 *------------------------------------------------------------------------------
 * Power-down
