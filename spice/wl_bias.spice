@@ -159,14 +159,16 @@ XSUL  KICK VSS  SUL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUD  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=1
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSUP  VBP  KICK SUG  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSUP  VBP  KICK SUG  VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=1
++ ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * XSUG lets the kick act only while GM carries master current. Without IBIAS
 * nothing held VBN up after a kick, so KICK fired again at about 3.3 MHz and
-* OUT rippled by 60 mV. At 4 um its drop beside XSUP stays small at GM's level.
-XSUG  SUG  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* OUT rippled by 60 mV. XSUG at 4 um and XSUP at 0.42 um slowed power-up by
+* 32 to 95 ns, so XSUG is 40 um and XSUP 0.8 um, which puts power-up ahead
+* of the ungated kick's at every corner.
+XSUG  SUG  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15
++ ad=11.6 as=11.6 pd=80.58 ps=80.58
 CWSUG SUG  VSS  1f
 
 *------------------------------------------------------------------------------
