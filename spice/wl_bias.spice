@@ -169,7 +169,6 @@ XSUP  VBP  KICK SUG  VSS  sky130_fd_pr__nfet_01v8 w=0.8 l=1
 * of the ungated kick's at every corner.
 XSUG  SUG  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=40 l=0.15
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
-CWSUG SUG  VSS  1f
 
 *------------------------------------------------------------------------------
 * Power-down
@@ -209,6 +208,7 @@ CWGF   GF    VSS  2f
 CWFQB  FASTB VSS  2f
 CWSPL  SPL   VSS  2f
 CWKICK KICK  VSS  2f
+CWSUG  SUG   VSS  1f
 CWGM   GM    VSS  3f
 CWDB1  DB1   VSS  2f
 CWDR   DR    VSS  2f
