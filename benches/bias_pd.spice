@@ -20,7 +20,7 @@ RFQ   FQS  FASTQ 100
 * Block and the gate loads of wl_ota
 *------------------------------------------------------------------------------
 
-XDUT  IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
+XDUT  IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias
 CVBP  VBP  VDD  4.5p
 CVBN  VBN  0    3.3p
 CVBPC VBPC VDD  0.55p
@@ -34,7 +34,7 @@ CVBNC VBNC 0    0.1p
 
 .control
 set num_threads=1
-save VBP VBN VBPC VBNC xdut.kick xdut.gm PD VDD i(Vvdd)
+save VBP VBN VBPC VBNC KICK xdut.gm PD VDD i(Vvdd)
 tran 1n 5000n
 
 let standby = 1
@@ -73,7 +73,7 @@ meas tran pd_vbn_v find v(vbn) at=4900n
 let pd_vbnc_v = 0
 meas tran pd_vbnc_v find v(vbnc) at=4900n
 let pd_kick_v = 0
-meas tran pd_kick_v find v(xdut.kick) at=4900n
+meas tran pd_kick_v find v(KICK) at=4900n
 let pd_gm_v = 0
 meas tran pd_gm_v find v(xdut.gm) at=4900n
 echo "pd_vbp_v = $&pd_vbp_v"

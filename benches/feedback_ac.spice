@@ -21,8 +21,8 @@ VOUT  OUT  0    DC 0.4 AC 1
 XFB   OUT  FB   0 wl_feedback
 CWFB  FB   0    2f
 
-XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
-XOTA  INP FB OUTX VBP VBPC VBN VBNC PD VDD 0 wl_ota
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias
+XOTA  INP FB OUTX VBP VBPC VBN VBNC PD KICK VDD 0 wl_ota
 CL    OUTX 0    4p
 
 * DC servo on INP holds OUTX near the OUT level (SV = 1.5 level - OUTX), and

@@ -17,15 +17,16 @@ ibias_start: wl_dac with IBIAS late after power-up and missing across a power-do
 * power-down, IBIAS is turned off while PD is high, and it returns 1 us after
 * PD falls (10 ns more, so that the post script's last microsecond without
 * IBIAS starts with PD already low). Each arrival gets 1.4 us to settle, as a
-* wake-up does. The power-down lasts 2.3 us, because OUT falls through the
-* divider alone and takes about 2 us at slow_cold to come within 1 mV of VSS.
+* wake-up does. The power-down lasts 5 us, because OUT falls through the
+* divider alone there and takes about 4 us at slow_cold to come within 1 mV of
+* VSS.
 
 .param load    = 300n
 .param arrive1 = 2100n
 .param sleep   = 3500n
 .param remove  = 3600n
-.param wake    = 5800n
-.param arrive2 = 6810n
+.param wake    = 8500n
+.param arrive2 = 9510n
 
 *------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -90,7 +91,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save OUT CLK RST_N LOAD FAST PD IBIAS_EN CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDD i(Vvdd)
-tran 1n 8200n
+tran 1n 10900n
 wrdata ibias_start_wave.txt v(OUT) v(CLK) v(RST_N) v(LOAD) v(FAST) v(PD) v(IBIAS_EN) v(CODE7) v(CODE6) v(CODE5) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(VDD) i(Vvdd)
 .endc
 

@@ -50,8 +50,8 @@ XLAD  D7 D6 D5 D4 D3 D2 D1 D0 VREFH VREFL IN VDD 0 wl_ladder
 
 * Same instances and wire loads as wl_buffer, with the injection between FB
 * and INN. VINJ carries v(INN) - v(FB), and IINJ drives into INN.
-XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
-XOTA  IN INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias
+XOTA  IN INN OUT VBP VBPC VBN VBNC PD KICK VDD 0 wl_ota
 XFB   OUT FB 0 wl_feedback
 CWFB  FB    0      2f
 CWVBP VBP   0      4f

@@ -17,8 +17,8 @@ VPD   PD   0    0
 * OTA loaded by its divider and the column line
 *------------------------------------------------------------------------------
 
-XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD 0 wl_bias
-XOTA  INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias
+XOTA  INP INN OUT VBP VBPC VBN VBNC PD KICK VDD 0 wl_ota
 XFB   OUT FB 0 wl_feedback
 CL    OUT  0    4p
 

@@ -127,7 +127,7 @@ let pd_bg_v = -1
 meas tran pd_bg_v find v(xdac.xbuffer.xbias.BG) at=20800n
 echo pd_bg_v = $&pd_bg_v
 let pd_kick_v = -1
-meas tran pd_kick_v find v(xdac.xbuffer.xbias.KICK) at=20800n
+meas tran pd_kick_v find v(xdac.xbuffer.KICK) at=20800n
 echo pd_kick_v = $&pd_kick_v
 let pd_vbp_v = -1
 meas tran pd_vbp_v find v(xdac.xbuffer.VBP) at=20800n

@@ -337,7 +337,10 @@ def build():
     via("via1", pd_x, pd_y)
     via("via1", pd_x, pd_n.straps["t"][2])
     box("met2", pd_x - 0.175, pd_n.straps["t"][2], pd_x + 0.175, pd_y)
-    bus([m4], "OUT", fold["XA"], x1=54.0)
+    # OUT held at VSS while the bias block has no current
+    hold = mos(64.5, FOLD_Y + 0.8, 2.2, 0.3, ["OUT", "VSS"], "n", top="KICK")
+    extend([hold], "VSS", VSS_Y)
+    bus([m4, hold], "OUT", fold["XA"], x1=54.0)
 
     # V1 up to the M4 gate strap
     box("met2", 56.1, fold["V1"], 56.9, m4.straps["t"][2] + 0.3)
@@ -424,11 +427,12 @@ def build():
     pin("met1", "VDD", 30.0, VDD_Y[1])
     pin("met1", "VSS", 30.0, VSS_Y)
     pin("met2", "PD", pd_x, (pd_n.straps["t"][2] + pd_y) / 2)
+    pin("met1", "KICK", (hold.straps["t"][0] + hold.straps["t"][1]) / 2, hold.straps["t"][2])
 
     return {
         "M5": span(m5_low, m5_high), "M6": span(m6), "M2": span(m2a, m2b), "M4": span(m4),
         "M10": span(m10), "M1": span(m1), "M3": span(m3a, m3b), "M7": span(m7),
-        "PD": span(pd_n, pd_p),
+        "PD": span(pd_n, pd_p), "H": span(hold),
         "Ca": (ca_x, CAP_Y, ca_x + CAP_SIDE, CAP_Y + CAP_SIDE),
         "Cs": (cs_x, CAP_Y, cs_x + CAP_SIDE, CAP_Y + CAP_SIDE),
     }

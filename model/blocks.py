@@ -344,13 +344,14 @@ ROLES = {
 CAPACITORS = {"ca": {"xa", "out"}, "cs": {"ya", "out"}}
 
 
-# Gates of the power-down switches, which are off whenever the buffer runs
-POWER_DOWN_GATES = {"pd", "pdb"}
+# Gates of the power-down switches and of the OUT hold, which are off whenever
+# the buffer runs
+POWER_DOWN_GATES = {"pd", "pdb", "kick"}
 
 
 def roles(ota):
-    """Every device of wl_ota by role; dummies (all terminals on one rail) and
-    the power-down switches are set apart."""
+    """Every device of wl_ota by role; dummies (all terminals on one rail), the
+    power-down switches and the OUT hold are set apart."""
     found = {name: [] for name in list(ROLES) + list(CAPACITORS) + ["dummy", "power_down", "wire"]}
     for device in ota.devices:
         if device.name[0] in "cC":
@@ -415,8 +416,8 @@ def buffer_deck(corner, header, netlist, found, fast, level, noise):
 def divider_deck(corner, header, netlist, fast, level):
     """Open-loop DC gain with the loop closed at DC only, and the divider alone."""
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
-            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
-            "XOTA INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota",
+            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias",
+            "XOTA INP INN OUT VBP VBPC VBN VBNC PD KICK VDD 0 wl_ota",
             "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}",
             f"VINP INP 0 DC {level} AC 1",
             "LS FB INN 1e9", "CS INN 0 1",
@@ -502,8 +503,8 @@ def bias_deck(corner, header, netlist, fast, level):
     The loop is closed at DC only, and a 1 F capacitor holds OUT at AC while
     leaving its DC level to the loop."""
     body = [f"Vvdd VDD 0 {corner.vdd}", f"Iib 0 IBIAS {corner.ibias}", f"Vfq FQ 0 {fast * corner.vdd}",
-            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC VDD 0 wl_bias",
-            "XOTA INP INN OUT VBP VBPC VBN VBNC PD VDD 0 wl_ota",
+            "Vpd PD 0 0", "XBIAS IBIAS FQ PD VBP VBPC VBN VBNC KICK VDD 0 wl_bias",
+            "XOTA INP INN OUT VBP VBPC VBN VBNC PD KICK VDD 0 wl_ota",
             "XFB OUT FB 0 wl_feedback", f"CL OUT 0 {LOAD_F}", *buffer_wires(),
             f"VINP INP 0 DC {level}",
             "LS FB INN 1e9", "CS INN 0 1",

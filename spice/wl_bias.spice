@@ -2,7 +2,7 @@
 * wl_bias.spice  mode-switched bias mirrors and cascode levels
 *==============================================================================
 
-.subckt wl_bias IBIAS FASTQ PD VBP VBPC VBN VBNC VDD VSS
+.subckt wl_bias IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD VSS
 
 *------------------------------------------------------------------------------
 * Reference diode and master mirror
@@ -152,7 +152,7 @@ XCDP  VBPC VDD  sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 * While VBN is low, the weak XSUL holds KICK high and XSUP pulls VBP down,
 * so every mirror starts at once. Once VBN is up, XSUD holds KICK within
 * 25 mV of VSS and XSUP is off. XSUS cuts XSUL in power-down, so that
-* clamping KICK costs no current.
+* clamping KICK costs no current. wl_ota holds OUT at VSS while KICK is high.
 XSUS  SUL  PD   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSUL  KICK VSS  SUL  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=20

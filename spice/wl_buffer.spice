@@ -8,8 +8,8 @@
 * Bias, OTA and divider
 *------------------------------------------------------------------------------
 
-XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC VDD VSS wl_bias
-XOTA  IN FB OUT VBP VBPC VBN VBNC PD VDD VSS wl_ota
+XBIAS IBIAS FASTQ PD VBP VBPC VBN VBNC KICK VDD VSS wl_bias
+XOTA  IN FB OUT VBP VBPC VBN VBNC PD KICK VDD VSS wl_ota
 XFB   OUT FB VSS wl_feedback
 
 *------------------------------------------------------------------------------

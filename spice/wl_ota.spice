@@ -2,7 +2,7 @@
 * wl_ota.spice  folded-cascode OTA, hybrid cascode compensation
 *==============================================================================
 
-.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC PD VDD VSS
+.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC PD KICK VDD VSS
 
 *------------------------------------------------------------------------------
 * Tail and input pair
@@ -87,6 +87,12 @@ XPIP  PDB  PD   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35
 XPV1  V1   PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.2 l=0.3
 + ad=0.638 as=0.638 pd=4.98 ps=4.98
 XPG   G    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35
++ ad=0.638 as=0.638 pd=4.98 ps=4.98
+
+* KICK from wl_bias is high only while PD is low and the bias block has no
+* current. Without IBIAS, OUT kept the bump of the VDD ramp and fell through
+* the divider alone for microseconds, so it is held at VSS until the bias is up.
+XHO   OUT  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.2 l=0.3
 + ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 *------------------------------------------------------------------------------

@@ -566,7 +566,7 @@ def test_mismatch_header_refuses_a_header_it_cannot_switch(tmp_path, old, new, m
 
 PFET, NFET = "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"
 OTA = f"""\
-.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC PD VDD VSS
+.subckt wl_ota INP INN OUT VBP VBPC VBN VBNC PD KICK VDD VSS
 X1 xa INP s VDD {PFET} w=12 l=0.35
 X2 s INP xa VDD {PFET} w=12 l=0.35
 X3 s INN xb VDD {PFET} w=12 l=0.35
@@ -589,6 +589,7 @@ X19 VSS PD v1 VSS {NFET} w=2.2 l=0.3
 X20 pdb PD VSS VSS {NFET} w=2.2 l=0.3
 X21 pdb PD VDD VDD {PFET} w=2.2 l=0.35
 X22 VDD pdb g VDD {PFET} w=2.2 l=0.35
+X23 OUT KICK VSS VSS {NFET} w=2.2 l=0.3
 C1 xa OUT 1.5f
 .ends
 """
@@ -596,7 +597,7 @@ ROLE_OF = {"x1": "pair_a", "x2": "pair_a", "x3": "pair_b", "x4": "tail", "x5": "
            "x7": "ncasc_a", "x8": "ncasc_b", "x9": "pcasc_a", "x10": "pcasc_b", "x11": "mirror_a",
            "x12": "mirror_b", "x13": "driver", "x14": "source", "x15": "ca", "x16": "cs",
            "x17": "dummy", "x18": "dummy", "x19": "power_down", "x20": "power_down",
-           "x21": "power_down", "x22": "power_down", "c1": "wire"}
+           "x21": "power_down", "x22": "power_down", "x23": "power_down", "c1": "wire"}
 
 
 def ota_circuit(tmp_path, text=OTA):
