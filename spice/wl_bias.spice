@@ -39,34 +39,60 @@ XRD   DB1  DR   VSS  sky130_fd_pr__res_high_po w=0.35 l=35
 XCD   DR   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XDN   FASTQ DR  VSS VSS VDD VDD PB sky130_fd_sc_hd__nand2_1
 XDI2  PB   VSS VSS VDD VDD P sky130_fd_sc_hd__inv_1
+XDI3  P    VSS VSS VDD VDD PBD sky130_fd_sc_hd__inv_1
 
 * Each boost is a current set by its own bias level and joins its node for the
 * pulse only, so every node ends on its diode. The switches sit on the drain
 * side: at the source, the switched source kicked VBP up and VBN down through
 * Cgs before the boost began.
 
-* Twelve master units, 30 uA into the VBP diode's 4.5 pF of gate. At 4 um the
-* switch's gate charge and DBP dropped VBP by 27 mV in the first 0.5 ns, ahead
-* of any boost of VBN, and the tail passed M6. 2 um cuts that to 16 mV and
-* costs 7% of the boost current at slow_cold.
-XMBP  DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2 m=12
+* Ten master units, 25 uA into the VBP diode's 4.5 pF of gate. Each unit is
+* its own instance, because one device written with m= draws the mismatch of
+* a single unit. Twelve units ran the tail 21% past its fast level at fs,
+* 1.62 V, -20 C, and past M6.
+* XSBP closes one gate delay after XSBN. DBP sits at VSS between pulses and
+* drops VBP as the switch closes, and on a shared edge the tail passed M6 in
+* the first 0.5 ns. At 4 um the switch's gate charge made that drop 27 mV,
+* and 2 um cuts it to 16 mV for 7% of the boost current at slow_cold.
+XMBPA DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
 + ad=0.551 as=0.551 pd=4.38 ps=4.38
-XSBP  VBP  PB   DBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+XMBPB DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPC DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPD DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPE DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPF DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPG DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPH DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPI DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBPJ DBP  GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XSBP  VBP  PBD  DBP  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The VBN boost is mirrored from GM, which holds one level in both modes, so
 * its whole current flows from the start of the pulse and VBN leads VBP.
 * Gated by VBP, it only grew as VBP fell, and the tail ran up to 16 uA above
-* M6 and starved a folding branch. XMBN gives 22 to 33 uA; BG costs a steady
-* 0.6 uA, and GM at VSS cuts it in power-down.
-XMGN  BG   GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=2
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBG  BG   BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBN  DBN  BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=64 l=1
-+ ad=18.56 as=18.56 pd=128.58 ps=128.58
-XSBN  VBN  P    DBN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* M6 and starved a folding branch. BG is one master unit into a 4 um diode,
+* so that its mismatch is no larger than that of the VBP boost. From a
+* 0.5 um unit into a 1 um diode, mismatch moved the sink margin of the mode
+* step by 1.7 uA (one sigma) at fs, 1.62 V, 85 C. BG costs a steady 2.5 uA,
+* and GM at VSS cuts it in power-down.
+XMGN  BG   GM   VSS  VSS  sky130_fd_pr__nfet_01v8 w=1.9 l=2
++ ad=0.551 as=0.551 pd=4.38 ps=4.38
+XMBG  BG   BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBN  DBN  BG   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=72 l=1
++ ad=20.88 as=20.88 pd=144.58 ps=144.58
+XSBN  VBN  P    DBN  VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBNC and VBPC each move about 0.22 V between modes against their
 * decoupling, and their slow tails moved the folding and cascode nodes, and
@@ -97,6 +123,13 @@ XMPN  VBN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 * NMOS unit: 10 uA fast, same device as M6
 XMNN  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Low-power mode only: more current into the VBN diode keeps M6 about 3 uA
+* over the tail. With 1.3 uA at fs, 1.62 V, 85 C, mismatch took the margin
+* below zero.
+XSLN  SLN  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN  VBN  VBP  SLN  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 *------------------------------------------------------------------------------
 * NMOS cascode level, VBNC
@@ -108,6 +141,12 @@ XMPC  VBNC VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 * near 0.3 V in fast mode and 0.2 V in low-power mode
 XMNC  VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Low-power mode only: VBNC lifted so that the stronger sinks keep their
+* headroom at sf, 1.62 V, -20 C
+XSLC  SLC  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLC  VBNC VBP  SLC  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------------------------------------------------------------------------------
 * PMOS cascode level, VBPC
@@ -121,13 +160,14 @@ XMPP  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1
 
 * Second diode, low-power mode only. At a quarter of the current one diode
 * cut the Vsd of M7 by only 60% of the fall in its Vdsat, which put M3B into
-* triode on fs silicon at 85 C. 3.45 um more centres VBPC there. The switch sits
-* at VDD because VBPC is only about 0.9 V in low-power mode at slow_cold, under
-* the pfet_01v8 threshold.
+* triode on fs silicon at 85 C. 2 um more centres VBPC there, with the raised
+* low-power folding current (3.45 um left M7B 46 mV). The switch sits at VDD
+* because VBPC is only about 0.9 V in low-power mode at slow_cold, under the
+* pfet_01v8 threshold.
 XSPL  SPL  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL  VBPC VBPC SPL  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.45 l=1
-+ ad=1.0005 as=1.0005 pd=7.48 ps=7.48
+XMPL  VBPC VBPC SPL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Twice a unit, 20 uA fast: M3's gates kick VBPC while OUT slews, and at one
 * unit VBPC recovered in about 20 ns, a 2 mV tail on the extracted core
@@ -199,12 +239,15 @@ CWVBNC VBNC  VSS  4f
 CWGF   GF    VSS  2f
 CWFQB  FASTB VSS  2f
 CWSPL  SPL   VSS  2f
+CWSLN  SLN   VSS  1f
+CWSLC  SLC   VSS  1f
 CWKICK KICK  VSS  2f
 CWGM   GM    VSS  3f
 CWDB1  DB1   VSS  2f
 CWDR   DR    VSS  2f
 CWP    P     VSS  3f
-CWPB   PB    VSS  4f
+CWPB   PB    VSS  3f
+CWPBD  PBD   VSS  2f
 CWDBP  DBP   VSS  2f
 CWDBN  DBN   VSS  2f
 CWBG   BG    VSS  2f
