@@ -123,6 +123,9 @@ echo pd_pb_v = $&pd_pb_v
 let pd_p_v = -1
 meas tran pd_p_v find v(xdac.xbuffer.xbias.P) at=20800n
 echo pd_p_v = $&pd_p_v
+let pd_pbd_v = -1
+meas tran pd_pbd_v find v(xdac.xbuffer.xbias.PBD) at=20800n
+echo pd_pbd_v = $&pd_pbd_v
 let pd_bg_v = -1
 meas tran pd_bg_v find v(xdac.xbuffer.xbias.BG) at=20800n
 echo pd_bg_v = $&pd_bg_v

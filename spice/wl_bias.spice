@@ -232,6 +232,10 @@ XPVN  VBN  PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XPVNC VBNC PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* BG loses its current with GM and would float below VDD on its diode
+XPBG  BG   PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * KICK held low, or XSUP would pull VBP against XPVP
 XPKC  KICK PD   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
