@@ -52,6 +52,10 @@ ROWS = [
     ("wake_up_fast",           "Wake-up to 1.6 mV, fast mode",              "<= 1000", "ns",  "extracted"),
     ("wake_up_low_power",      "Wake-up to 1.6 mV, low-power mode",         "<= 1000", "ns",  "extracted"),
     ("power_down_codes_wrong", "Stored states missed after power-down",     "0",       "",    "extracted"),
+    ("pd_out_current",         "OUT current in PD less the divider's",      "<= 1",    "uA",  "extracted"),
+    ("ibias_absent_ripple",    "OUT peak to peak without IBIAS",            "<= 3.125", "mV", "extracted"),
+    ("ibias_arrival_settling_power_up", "IBIAS late after power-up to 1.6 mV", "<= 1000", "ns", "extracted"),
+    ("ibias_arrival_settling_power_down", "IBIAS back after power-down to 1.6 mV", "<= 1000", "ns", "extracted"),
 ]
 
 # bench, printed figure, shown name, unit, where it comes from
@@ -80,6 +84,14 @@ STANDBY = [
     ("references", "peak_vrefl_rise_ma",  "Peak VREFL current, rising step",              "mA"),
     ("references", "vrefh_min_fall_v",    "Lowest VREFH at the pin, falling step",        "V"),
     ("references", "vrefl_max_fall_v",    "Highest VREFL at the pin, falling step",       "V"),
+    ("pd_out",     "pd_divider_low_ua",   "Divider's own current at 0.4 V",               "uA"),
+    ("pd_out",     "pd_divider_high_ua",  "Divider's own current at 1.2 V",               "uA"),
+    ("pd_out",     "pd_excess_ua",        "OUT current in PD less the divider's",         "uA"),
+    ("ibias_start", "vdd_ua",             "VDD current without IBIAS",                    "uA"),
+    ("carry",      "rise_impulse_nvs",    "Major carry 127 to 128, glitch impulse",       "nV s"),
+    ("carry",      "rise_peak_mv",        "Major carry 127 to 128, peak",                 "mV"),
+    ("carry",      "fall_impulse_nvs",    "Major carry 128 to 127, glitch impulse",       "nV s"),
+    ("carry",      "fall_peak_mv",        "Major carry 128 to 127, peak",                 "mV"),
 ]
 
 MODEL = [
@@ -269,14 +281,18 @@ def page(run, label):
     lines += table(["Figure", *CORNERS, "Unit", "Source"], body, [44, 9, 9, 9, 9, 6, 10])
 
     # Power-down and reference pins
-    lines += section("7 Power-down and reference pins")
+    lines += section("7 Power-down, start-up, reference pins and carries")
     lines += paragraph("The standby bench loads code 255 in fast mode, raises PD and averages the "
                        "VDD and VREFH currents from 2 us after PD rises, first with CLK running at "
                        "100 MHz and then with it stopped. The power-down bench starts with PD high "
                        "from power-up and holds a code through two power-downs, each with a load "
                        "that must be ignored, and times each wake-up from PD falling. The "
                        "references bench steps the code 0 to 255 and back through the register "
-                       "with each reference through 10 ohm. The figures come from the same run.")
+                       "with each reference through 10 ohm. The OUT bench raises PD after a load of "
+                       "code 200 and drives OUT to 0.4 and 1.2 V through 1 kohm beside a divider of "
+                       "its own. The IBIAS bench starts without IBIAS for 2 us, and the carry bench "
+                       "loads 127, 128 and 127 through the register in fast mode. The figures come "
+                       "from the same run.")
     body = []
     for bench, key, name, unit in STANDBY:
         cells = [number(single(read_figures(run, bench, corner), key, f"{bench} at {corner}"), unit)

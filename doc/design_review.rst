@@ -20,6 +20,9 @@ normal use that no bench judged (R18 to R23), and the plan beyond the
 specification, with break-before-make drivers, a mode-change boost, a
 power-down mode and the other blocks drawn, was reviewed against the built
 design with budgets recomputed from the kit's Liberty tables (R24 to R28).
+The plan of the 10-bit version gave R29 to R32, and the design with
+break-before-make legs, the mode boost and power-down was read again for
+faults of normal use and cost (R33 to R38).
 The table in section 2 keeps every finding with the test or run that must
 show it fixed, and section 3 gives the status of that test or run in the
 current design.
@@ -251,6 +254,75 @@ The findings, their severity and their fixes are listed in the table below.
      - medium
      - The model measures gain and offset in both modes and prints both.
      - Bench ``model`` at every corner.
+   * - R29
+     - Long unary legs of the 10-bit ladder settle as distributed RC lines,
+       and LADDER needs about 246 ns to reach 0.195 mV at slow.
+     - high
+     - The 10-bit ladder is sized on its bow, its distributed RC and its
+       yield together, with a row on LADDER's own settling.
+     - The model's sizing run and a ladder step bench at every corner of the
+       10-bit version.
+   * - R30
+     - A 1024-code, 64-sample sweep and the model's unit-by-unit solve do not
+       fit CI.
+     - high
+     - The model merges series units, and CI's sweep covers the codes around
+       every unary step, the carries and the endpoints.
+     - CI's time with the 10-bit configuration, measured.
+   * - R31
+     - The shift between the modes, 1.1 to 2.0 mV, is 1.4 to 2.6 LSB at 10
+       bits.
+     - medium
+     - A cure in the buffer for a shift of at most 0.39 mV at every corner,
+       or a datasheet rule that a level is calibrated in the mode that uses
+       it.
+     - Bench ``linearity`` in both modes at every corner.
+   * - R32
+     - Two swapped thermometer nets of identical legs leave every level
+       unchanged, so that fault cannot fail its row.
+     - medium
+     - A decoder output off by one and a leg driven by two thermometer
+       outputs are planted instead.
+     - Both faults caught by their rows in the 10-bit version.
+   * - R33
+     - In power-down V1 floats, M4 stays on and OUT sinks 736 uA at tt from
+       a line that another source drives at 0.8 V.
+     - high
+     - PD is brought into wl_ota, V1 is pulled to VSS and G to VDD, and the
+       drawn core follows.
+     - Bench ``pd_out`` at every corner with a row of its own, the review
+       bench ``pd_levels`` after 20 us of PD, and the fault
+       ``ota_v1_floating_in_pd``.
+   * - R34
+     - With IBIAS absent the start-up branch kicks at 3.3 MHz and OUT ripples
+       by 60 mV.
+     - medium
+     - The kick acts only while the master mirror carries current.
+     - Bench ``ibias_start`` at every corner, with rows on the ripple and on
+       the settling after IBIAS arrives.
+   * - R35
+     - The major-carry glitch is 15 to 24 LSB and no figure reports it.
+     - medium
+     - The glitch impulse and peak of each carry are reported.
+     - Bench ``carry`` at every corner, with stretch rows.
+   * - R36
+     - Under mismatch the sinks fall up to 2.3 uA under the tail during the
+       mode boost at fs, 1.62 V, 85 C.
+     - medium
+     - The VBN and VBP boosts are rebalanced.
+     - Review bench ``mode_step_currents`` with 16 mismatch samples at fs,
+       1.62 V, 85 C and ss, 1.62 V, -20 C.
+   * - R37
+     - Every DC point of the linearity sweep falls back to gmin stepping.
+     - medium
+     - The cause is found and the sweep carries each solution forward.
+     - The count of gmin-stepping notes in the ``linearity`` log and the
+       bench's CPU time, before and after.
+   * - R38
+     - CI takes 32 to 38 minutes on 8 cores against an aim of 30.
+     - medium
+     - R37 first, then the project's own rows longest bench first.
+     - CI's time from a clean clone and each bench's CPU minutes.
 
 3 Status
 ========
