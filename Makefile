@@ -90,7 +90,7 @@ review: netlist layout
 	$(SIGNOFF) sim $(REVIEW) mode_step_currents --schematic --corner tt,slow,slow_cold,fast,fs_1v62_85c,ss_1v62_m20c \
 	  -j 3 --out $(REVIEW_OUT)/mode_step_currents || status=1; \
 	$(SIGNOFF) sim $(REVIEW) mode_step_currents --schematic --corner fs_1v62_85c,ss_1v62_m20c --samples 16 \
-	  -j 2 --out $(REVIEW_OUT)/mode_step_currents_mc || status=1; \
+	  -j 6 --out $(REVIEW_OUT)/mode_step_currents_mc || status=1; \
 	$(MAKE) design/hybrid_design.txt || status=1; \
 	exit $$status
 

@@ -337,10 +337,20 @@ def build():
     via("via1", pd_x, pd_y)
     via("via1", pd_x, pd_n.straps["t"][2])
     box("met2", pd_x - 0.175, pd_n.straps["t"][2], pd_x + 0.175, pd_y)
-    # OUT held at VSS while the bias block has no current
-    hold = mos(64.5, FOLD_Y + 0.8, 2.2, 0.3, ["OUT", "VSS"], "n", top="KICK")
+    # OUT held at VSS while the bias block has no current. The hold is a
+    # minimum device, so its strips get wider li and met1 over their single
+    # contact and its gate a poly pad for the contact.
+    hold = mos(64.5, FOLD_Y + 1.8, 0.42, 0.15, ["OUT", "VSS"], "n", top="KICK")
+    for cx, _ in hold.strips:
+        box("li", cx - 0.165, hold.y + 0.125, cx + 0.165, hold.y + 0.295)
+        box("met1", cx - 0.145, hold.y + 0.065, cx + 0.145, hold.y + 0.355)
+    gate_left, gate_right, strap_y = hold.straps["t"]
+    square("poly", (gate_left + gate_right) / 2, strap_y, 0.5)
+    out_x = hold.centers("OUT")[0]
+    extend([hold], "OUT", fold["XA"])
     extend([hold], "VSS", VSS_Y)
-    bus([m4, hold], "OUT", fold["XA"], x1=54.0)
+    bus([m4], "OUT", fold["XA"], x1=54.0, x2=out_x)
+    via("via1", out_x, fold["XA"])
 
     # V1 up to the M4 gate strap
     box("met2", 56.1, fold["V1"], 56.9, m4.straps["t"][2] + 0.3)

@@ -92,8 +92,10 @@ XPG   G    PDB  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35
 * KICK from wl_bias is high only while PD is low and the bias block has no
 * current. Without IBIAS, OUT kept the bump of the VDD ramp and fell through
 * the divider alone for microseconds, so it is held at VSS until the bias is up.
-XHO   OUT  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.2 l=0.3
-+ ad=0.638 as=0.638 pd=4.98 ps=4.98
+* Minimum size, because its gate loads KICK: at 2.2/0.3 the start-up kick came
+* later and power-up took 11 ns longer at slow_cold.
+XHO   OUT  KICK VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *------------------------------------------------------------------------------
 * Hybrid cascode compensation
