@@ -70,10 +70,12 @@ sky130_fd_sc_hd cells.
      - 20 uA reference diode, the mode-switched master mirror (ratio 4), the
        cascode bias levels VBPC and VBNC with their decoupling, a boost of
        the bias nodes at the rising mode edge, power-down switches on every
-       bias node, and a start-up circuit
+       bias node, and a start-up circuit that acts only once IBIAS flows
    * - wl_ota
      - Folded-cascode first stage (lvt input pair, 2 x 96 um), class-A
-       second stage, Ca = Cs = 0.69 pF, drawn and extracted
+       second stage, Ca = Cs = 0.69 pF, the output stage's power-down pulls
+       and a hold of OUT at VSS while the bias has no current, drawn and
+       extracted
    * - wl_feedback
      - Rf and Rg of eight 5 kohm res_high_po units each, and Cf across Rf
    * - wl_buffer, wl_dac
@@ -239,7 +241,10 @@ driven from another clock must not change in a cycle that loads, because a
 late enable can shorten the gated clock pulse.
 
 After power-up the bias block starts through its own start-up branch, and
-OUT settles at code 0 (0.4 V) in the low-power mode. A mode change moves
+OUT settles at code 0 (0.4 V) in the low-power mode. The branch kicks the
+bias nodes only while the master mirror carries current, so a DAC whose IBIAS
+arrives after VDD waits quietly and starts once it flows. Until then OUT is
+held at VSS, and VDD draws under 0.3 uA. A mode change moves
 every bias current by a factor of four, so a code loaded together with a mode
 change settles more slowly than a step within one mode. The step into the
 low-power mode is the slower of the two, because it settles at low-power
@@ -254,13 +259,13 @@ cut. In wl_ota the gate of the output driver M4 is pulled to VSS and the
 mirror's diode node to VDD, so both output devices are off and OUT falls to
 VSS through the divider. Another source can then drive the column line, and
 OUT loads it with the divider's 80 kohm and leakage only (row
-pd_out_current). The
-IBIAS diode keeps sinking the bench current, which is not VDD power. When PD
-falls the bias block restarts through its start-up branch and OUT settles at
-the stored code in the stored mode. Section 7 gives the standby currents and
-the wake-up times. The leakage is highest on fast silicon at 1.98 V and 85 C,
-which no signed-off corner reaches, where the same run gives 0.65 uA with CLK
-stopped.
+pd_out_current). The IBIAS diode keeps sinking the bench current, which is
+not VDD power, unless the source is turned off. When PD falls the bias block
+restarts through its start-up branch and OUT settles at the stored code in
+the stored mode, or, if IBIAS is still off, OUT is held at VSS until it
+returns. Section 7 gives the standby currents and the wake-up times. The
+leakage is highest on fast silicon at 1.98 V and 85 C, which no signed-off
+corner reaches, where the same run gives 1.43 uA with CLK stopped.
 
 Each leg of the ladder breaks before it makes, so no current flows from VREFH
 to VREFL through a leg during a code change. On a full-scale step each
@@ -374,10 +379,19 @@ The divider's own design rule, a feedback factor within 2% of 0.5 up to
 ``signoff/pending`` with its figures and its three recorded attempts. The
 crossings of the corners are given in ``doc/crossings.rst``.
 
-Three figures of the mode change miss their aims, which are not limits. OUT
-moves by 0.37 to 0.55 LSB between the modes at a held code, against an aim
-of 0.25 LSB, so a calibration level should be taken in the mode that uses
-it. A load of FAST 0 to 1 alone at a held code moves OUT by 50 to 67 mV for 20
-to 35 ns, and FAST 1 to 0 alone by 16 to 21 mV for 162 to 222 ns, against an
-aim of one LSB. The boost that keeps the mode step within 100 ns raised the
-first of these from about 16 mV.
+Two figures of the mode change miss their aims, which are not limits. OUT
+moves by 0.36 to 0.55 LSB between the modes at a held code, against an aim
+of 0.125 LSB (0.39 mV), so a calibration level should be taken in the mode
+that uses it. The shift comes from the mirror M7, whose output conductance
+sets most of the buffer's offset and differs between the modes. A load of
+FAST 0 to 1 alone at a held code moves OUT by 67 to 90 mV, and FAST 1 to 0
+alone by 17 to 20 mV, against an aim of one LSB, with 0 codes wrong. The
+boost that keeps the mode step within 100 ns, and the rebalanced boost that
+keeps the sinks above the tail under mismatch, raised the first of these from
+about 16 mV.
+
+The major carry (127 to 128 and back) is not a limit either. It moves OUT by
++35 to +43 mV (0.32 to 0.71 nV s) on the rising carry and by -72 to -90 mV
+(0.67 to 1.36 nV s) on the falling one, and OUT is back within 1.6 mV in
+20 to 41 ns. The MSB leg reaches LADDER through one 2R leg while the lower
+legs arrive through the series arms.

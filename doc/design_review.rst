@@ -330,7 +330,8 @@ The findings, their severity and their fixes are listed in the table below.
 The status of each test or run is given in the table below. "Sign-off run"
 is ``signoff run signoff/wicker_ladder.toml`` of this tree, in which wl_ota
 is simulated as extracted from its layout and every other block from its
-netlist. For R18 to R28 it is the clean-clone CI run of commit bd671a5. "Review run" is ``make review``, whose ``ota_op`` and
+netlist. For R18 to R28 it is the clean-clone CI run of commit bd671a5, and
+for R33 to R38 that of commit 20c923c. "Review run" is ``make review``, whose ``ota_op`` and
 ``headroom_op`` run on the schematic and whose other benches run with the
 extracted core. "Crossings run" is ``make crossings``, on the schematic
 netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
@@ -510,4 +511,56 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
      - Covered. Sign-off run ``model``: the buffer's input offset is -0.51 mV
        in fast mode and -1.08 mV in low-power mode at tt, and the model's
        block runs give 1.12 to 1.67 mV between the modes at OUT.
+   * - R29 to R32
+     - Open. They belong to the 10-bit version, which is not built yet.
+   * - R33
+     - Covered. Sign-off run ``pd_out``: with PD high and OUT driven to 0.4
+       and 1.2 V through 1 kohm, OUT's current is within 0.063 uA of the
+       divider's own (12.8 to 17.6 uA at 1.2 V) at the locked corners, and
+       within 0.47 uA at ff, 1.98 V, 85 C. The fault ``ota_v1_floating_in_pd``
+       gives 72.5 to 101.6 uA at the locked corners and fails the row in the
+       sign-off run. Review run ``pd_levels`` at ff, 1.98 V, 85 C
+       and slow_cold, after 20 us of PD: every gate node of wl_bias and wl_ota
+       is at a rail (within 1 mV) but for IBIAS (0.655 and 0.744 V, on its
+       biased diode), INP at LADDER (0.200 V, VREFL through the leg switches)
+       and INN at FB (22 mV and 0.05 mV, half of OUT on the divider). BG,
+       which floated on its diode at 1.297 V at slow_cold, now has a pull to
+       VDD.
+   * - R34
+     - Covered. Sign-off run ``ibias_start``: OUT moves by at most 1.73 mV
+       over the last microsecond without IBIAS, after power-up and after a
+       power-down, and settles within 1.6 mV 135 to 182 ns after IBIAS
+       arrives. VDD draws 0.07 to 0.25 uA without IBIAS. Power-up in ``top``
+       takes 240.6 to 372.0 ns against 248.0 to 387.7 ns before, and is
+       faster at each corner (failure notes 1.20 to 1.22).
+   * - R35
+     - Covered. Sign-off run ``carry``: +35 to +43 mV and 0.32 to 0.71 nV s
+       on 127 to 128, -72 to -90 mV and 0.67 to 1.36 nV s on 128 to 127.
+   * - R36
+     - Covered. Review run ``mode_step_currents`` with 16 mismatch samples:
+       the sink margin over the tail is 2.45 to 5.34 uA at fs, 1.62 V, 85 C
+       and MARGIN_SS at ss, 1.62 V, -20 C, and the smallest branch current
+       7.35 to 9.17 uA and BRANCH_SS. Sign-off run ``mode_step``: the mode
+       step settles in 30.7 to 52.8 ns (fall 163.5 to 224.9 ns), and at the
+       ten crossings on the schematic in 40.4 to 64.7 ns (fall 150.8 to
+       224.0 ns). The FAST-only disturbance grew to 67 to 90 mV (failure note
+       1.24), and the shift between the modes is 0.36 to 0.55 LSB against an
+       aim of 0.125 LSB (failure note 1.25). The pair's headroom at fs,
+       1.62 V, 85 C is unchanged at 49.4 mV and stays in
+       ``signoff/pending``.
+   * - R37
+     - Covered. The cause is ngspice's HSPICE compatibility mode, in which
+       every ``.dc`` point is solved from scratch (failure note 2.5). The
+       ``linearity`` log holds 5 gmin-stepping notes against 259 and the
+       bench takes 7.3 s of ngspice time against 53 s at tt, and
+       ``linearity_mc`` took 9.5 CPU minutes in the sign-off run against 66.
+   * - R38
+     - Met for 30 minutes, open against 20. The clean-clone CI run of commit
+       2ab1378 took 28 min 54 s on 8 cores with 170 CPU minutes in the
+       benches: ``top`` 45, ``power_down`` 27, ``mode_step`` 18,
+       ``settle_low_power`` 16, ``references`` 12, ``linearity_mc`` 10,
+       ``settle_fast`` 9, ``carry`` 7, ``standby`` 7, ``power`` 6,
+       ``ibias_start`` 5, ``pd_out`` 4 and ``linearity`` 3. ``top``'s longest
+       corner takes 12.6 minutes and starts after the locked rows ahead of
+       it.
 

@@ -197,7 +197,8 @@ now takes PD, with a small inverter, an nfet that pulls V1 to VSS and a
 pfet that pulls G to VDD, drawn in a column of their own at the core's right
 edge. OUT then loads the line with the divider alone, within 0.06 uA at the
 locked corners (bench ``pd_out``, extracted core). Without the V1 pull the
-same bench gives 72 to 101 uA over the divider's own current.
+same bench gives 72.5 to 101.6 uA over the divider's own current (fault
+``ota_v1_floating_in_pd`` in the clean-clone CI run of commit 20c923c).
 
 1.20 Start-up branch oscillated without IBIAS
 ---------------------------------------------

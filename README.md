@@ -46,7 +46,7 @@ The datasheet, `doc/datasheet.rst`, gives every figure at each corner with
 its source, the ports, the register's function and timing, the model and the
 main curves. The tables below give the worst figure of each row over its
 corners, from one run: the CI run (`.ci/run`, whose `signoff run` ended
-SIGNOFF PASS on both configurations) of commit bd671a5 in a clean clone. The
+SIGNOFF PASS on both configurations) of commit 20c923c in a clean clone. The
 buffer core wl_ota is simulated as extracted from its drawn layout (Magic,
 capacitance only). The register, ladder, bias block and divider are simulated
 from their SPICE netlists (transistors, kit passives, junction areas and
@@ -58,20 +58,20 @@ The locked rows of the specification are listed below.
 |---|---|---|---|---|
 | Fast-mode settling to 1.6 mV, 0 to 255 and back | at most 100 ns | 48.9 ns | slow_cold | met, extracted core |
 | Fast-mode settling, stretch | at most 70 ns | 48.9 ns | slow_cold | met, extracted core |
-| Low-power-mode settling | at most 400 ns | 169.6 ns | slow_cold | met, extracted core |
-| Phase margin, fast mode | at least 60 deg | 70.1 deg | fast | met, extracted core |
-| Phase margin, low-power mode | at least 60 deg | 76.8 deg | fast | met, extracted core |
+| Low-power-mode settling | at most 400 ns | 169.0 ns | slow_cold | met, extracted core |
+| Phase margin, fast mode | at least 60 deg | 70.0 deg | fast | met, extracted core |
+| Phase margin, low-power mode | at least 60 deg | 76.9 deg | fast | met, extracted core |
 | Open-loop DC gain, 0.4 to 1.2 V | at least 60 dB | 77.6 dB | slow | met, extracted core |
 | Mismatch yield, 64 samples | at least 61 of 64 | 64 of 64 | slow_cold | met, extracted core |
 | Non-monotonic code steps | 0 | 0 | every corner | met, extracted core |
-| Offset at code 0, before trim | reported | -0.56 LSB | fast | extracted core |
-| Full-scale gain error, before trim | reported | -0.07 LSB | slow | extracted core |
-| Power, fast mode | at most 1.8 mW | 0.868 mW | tt | met, extracted core |
-| Power, low-power mode | at most 0.5 mW | 0.255 mW | tt | met, extracted core |
-| Output noise 1 Hz to 10 MHz, from .noise | at most 300 uV | 280 uV | slow | met, extracted core (estimate) |
+| Offset at code 0, before trim | reported | -0.55 LSB | fast | extracted core |
+| Full-scale gain error, before trim | reported | -0.07 LSB | slow_cold | extracted core |
+| Power, fast mode | at most 1.8 mW | 0.871 mW | tt | met, extracted core |
+| Power, low-power mode | at most 0.5 mW | 0.270 mW | tt | met, extracted core |
+| Output noise 1 Hz to 10 MHz, from .noise | at most 300 uV | 291 uV | slow | met, extracted core (estimate) |
 | Codes wrong through the register, tt | 0 | 0 | tt | met, extracted core |
 | Codes wrong through the register, every corner | 0 | 0 | every corner | met, extracted core |
-| Model against extracted fast settling | at most 15% | 8.4% | tt | met, model against extracted core |
+| Model against extracted fast settling | at most 15% | 9.7% | tt | met, model against extracted core |
 | Register bench failures | 0 | 0 | Icarus | met |
 | Register outputs unknown after reset | 0 | 0 | Icarus, kit-cell netlist | met |
 | Register setup slack, 10 ns clock | at least 0 ns | 4.53 ns | slow Liberty | met, routed |
@@ -82,23 +82,30 @@ The rows of the project's own, beyond the specification, are listed below.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
-| Code 255 loaded with FAST 0 to 1, settling to 1.6 mV | at most 100 ns | 67.9 ns | slow_cold | met, extracted core |
-| Code 0 loaded with FAST 1 to 0, settling to 1.6 mV | at most 400 ns | 228.4 ns | slow | met, extracted core |
+| Code 255 loaded with FAST 0 to 1, settling to 1.6 mV | at most 100 ns | 52.8 ns | slow_cold | met, extracted core |
+| Code 0 loaded with FAST 1 to 0, settling to 1.6 mV | at most 400 ns | 224.9 ns | slow | met, extracted core |
 | Overlap charge of a full-scale falling step, VREFH | at most 0.5 pC | 0.010 pC | slow_cold | met, extracted core |
 | Overlap charge of a full-scale rising step, VREFL | at most 0.5 pC | -0.031 pC | fast | met, extracted core |
-| VDD current, PD high, CLK stopped | at most 1 uA | 0.048 uA | tt | met, extracted core |
+| VDD current, PD high, CLK stopped | at most 1 uA | 0.032 uA | tt | met, extracted core |
 | VREFH current, PD high | at most 10 nA | 0.006 nA | tt | met, extracted core |
-| Wake-up from PD to 1.6 mV, fast mode | at most 1 us | 205 ns | slow | met, extracted core |
-| Wake-up from PD to 1.6 mV, low-power mode | at most 1 us | 395 ns | slow | met, extracted core |
+| Wake-up from PD to 1.6 mV, fast mode | at most 1 us | 226 ns | slow | met, extracted core |
+| Wake-up from PD to 1.6 mV, low-power mode | at most 1 us | 378 ns | slow | met, extracted core |
 | Stored states missed after a power-down | 0 | 0 | every corner | met, extracted core |
-| Model against extracted low-power settling | at most 15% | 12.2% | tt | met, model against extracted core |
+| OUT current with PD high, driven to 0.4 and 1.2 V, less the divider's | at most 1 uA | 0.063 uA | slow | met, extracted core |
+| OUT peak to peak without IBIAS, last microsecond | at most 3.125 mV | 1.73 mV | slow | met, extracted core |
+| IBIAS 2 us late after power-up, OUT to 1.6 mV | at most 1 us | 179 ns | slow | met, extracted core |
+| IBIAS back 1 us after PD falls, OUT to 1.6 mV | at most 1 us | 182 ns | slow | met, extracted core |
+| Model against extracted low-power settling | at most 15% | 12.1% | tt | met, model against extracted core |
 | Model yield, 10,000 samples | at least 0.953 | 0.9999 | slow_cold | met, model |
 
-The same run reports, with no limit: VDD current in power-down of 0.65 uA at
-ff, 1.98 V, 85 C and 0.75 uA at tt with CLK running at 100 MHz (aim 3 uA), a
-shift of OUT between the modes at a held code of 0.37 to 0.55 LSB (aim
-0.25 LSB), and a disturbance of 50 to 67 mV, back within 1.6 mV in 20 to
-35 ns, when FAST alone goes from 0 to 1 at a held code (aim one LSB).
+The same run reports, with no limit: VDD current in power-down of 1.43 uA at
+ff, 1.98 V, 85 C and 0.73 uA at tt with CLK running at 100 MHz (aim 3 uA), a
+current into OUT in power-down within 0.47 uA of the divider's own at ff,
+1.98 V, 85 C, a shift of OUT between the modes at a held code of 0.36 to
+0.55 LSB (aim 0.125 LSB), a disturbance of 67 to 90 mV when FAST alone goes
+from 0 to 1 at a held code (aim one LSB), and a major-carry glitch of +35 to
++43 mV (0.32 to 0.71 nV s) on 127 to 128 and -72 to -90 mV (0.67 to
+1.36 nV s) on 128 to 127.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 85 C, passives high),
 slow_cold (ss, 1.62 V, -20 C, passives high) and fast (ff, 1.98 V, -20 C,
@@ -132,7 +139,7 @@ Longer runs, which CI does not make, are listed below.
 
 | Command | What it does |
 |---|---|
-| `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points, the bias block in power-down, the folding currents through the mode changes and the design script), from `review/crossings.toml` |
+| `make review` | the block benches that back the design review (feedback factor, headroom, ladder step, operating points, the bias block in power-down, the gate levels after 20 us of power-down, the folding currents through the mode changes with 16 mismatch samples at two crossings, and the design script), from `review/crossings.toml` |
 | `make crossings` | ten block benches and `top` at the four locked corners and ten crossings, on the schematic netlists, and `doc/crossings.rst` from their results (about 300 CPU minutes, `CROSS_JOBS` runs at a time) |
 | `make plots` | the benches at tt that the datasheet's curves read, and the curves in `doc/` |
 | `make model-records` | the model bench at the four corners and its long records (100,000 Monte Carlo samples a corner and the noise density) in `doc/model_records.rst` |
