@@ -236,9 +236,12 @@ is now a port of wl_bias, and wl_ota holds OUT at VSS through an nfet while
 KICK is high, that is while PD is low and the bias block has no current. The
 power-down of the bench was also lengthened from 0.3 to 5 us, because OUT
 falls through the divider alone there and a power-down that short ended
-before it had come down. The ripple is now at most 1.9 mV, and power-up in a
-copy of the top deck cut at 900 ns takes 298.3, 378.6, 324.4 and 244.1 ns at
-tt, slow, slow_cold and fast (schematic).
+before it had come down. A hold of 2.2/0.3 um loaded KICK enough to delay
+the start-up kick, and power-up at slow_cold took 324.4 ns against 305.9 ns
+with a minimum device (a copy of the top deck cut at 900 ns, schematic), so
+the hold is 0.42/0.15 um. The ripple is now at most 1.73 mV, and power-up in
+``top`` takes 294.0, 372.0, 315.6 and 240.6 ns at tt, slow, slow_cold and
+fast (clean-clone CI run of commit 20c923c).
 
 1.23 Sinks fell under the tail during the mode boost under mismatch
 -------------------------------------------------------------------
