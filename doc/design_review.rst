@@ -24,8 +24,9 @@ The plan of the 10-bit version gave R29 to R32, and the design with
 break-before-make legs, the mode boost and power-down was read again for
 faults of normal use and cost (R33 to R38).
 The table in section 2 keeps every finding with the test or run that must
-show it fixed, and section 3 gives the status of that test or run in the
-current design.
+show it fixed, section 3 gives the status of that test or run in the
+current design, and section 4 gives the gate levels after a long power-down
+that R33 asks for.
 
 2 Findings
 ==========
@@ -564,3 +565,101 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        corner takes 12.6 minutes and starts after the locked rows ahead of
        it.
 
+4 Levels after a long power-down
+================================
+
+The review bench ``pd_levels`` loads code 200 in fast mode, raises PD, stops
+the clock and reads every node that drives a transistor gate in wl_bias and
+wl_ota, other than inside the kit cells, 20 us later. The levels of the
+review run at ff, 1.98 V, 85 C and slow_cold (schematic) are listed in the
+table below, with what sets each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 48
+
+   * - Node
+     - Block
+     - ff, 1.98 V, 85 C (V)
+     - slow_cold (V)
+     - Set by
+   * - IBIAS
+     - wl_bias
+     - 0.655
+     - 0.744
+     - the reference diode, biased by the bench's 20 uA
+   * - GM, GF
+     - wl_bias
+     - 0.000
+     - 0.000
+     - VSS through XSMN
+   * - FASTQ
+     - register
+     - 1.980
+     - 1.620
+     - the stored mode (fast)
+   * - FASTB
+     - wl_bias
+     - 0.000
+     - 0.000
+     - VSS, inverter of FASTQ
+   * - PDB
+     - wl_bias
+     - 0.000
+     - 0.000
+     - VSS, inverter of PD
+   * - DR, P
+     - wl_bias
+     - 0.000
+     - 0.000
+     - VSS, one-shot at rest
+   * - PB, PBD
+     - wl_bias
+     - 1.980
+     - 1.620
+     - VDD, one-shot at rest
+   * - BG
+     - wl_bias
+     - 1.980
+     - 1.620
+     - VDD through XPBG
+   * - KICK
+     - wl_bias
+     - 0.000
+     - 0.000
+     - VSS through XPKC
+   * - VBP, VBPC
+     - both
+     - 1.980
+     - 1.620
+     - VDD through XPVP and XPVC
+   * - VBN, VBNC
+     - both
+     - 0.000
+     - 0.000
+     - VSS through XPVN and XPVNC
+   * - INP (LADDER)
+     - wl_ota
+     - 0.200
+     - 0.200
+     - VREFL through the leg switches, D held at 0
+   * - INN (FB)
+     - wl_ota
+     - 0.022
+     - 0.000
+     - half of OUT on the divider, OUT at 43 mV and 0.1 mV
+   * - V1
+     - wl_ota
+     - 0.000
+     - 0.000
+     - VSS through XPV1
+   * - G
+     - wl_ota
+     - 1.980
+     - 1.620
+     - VDD through XPG
+   * - PDB
+     - wl_ota
+     - 0.001
+     - 0.000
+     - VSS, inverter of PD
