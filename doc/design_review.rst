@@ -539,9 +539,12 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        on 127 to 128, -72 to -90 mV and 0.67 to 1.36 nV s on 128 to 127.
    * - R36
      - Covered. Review run ``mode_step_currents`` with 16 mismatch samples:
-       the sink margin over the tail is 2.45 to 5.34 uA at fs, 1.62 V, 85 C
-       and MARGIN_SS at ss, 1.62 V, -20 C, and the smallest branch current
-       7.35 to 9.17 uA and BRANCH_SS. Sign-off run ``mode_step``: the mode
+       the sink margin over the tail through the mode step is 2.45 to
+       5.34 uA at fs, 1.62 V, 85 C and 1.89 to 5.14 uA at ss, 1.62 V, -20 C
+       (-2.33 to +1.01 uA in the review's four samples before), and the
+       smallest branch current 7.35 to 9.17 uA and 8.10 to 10.63 uA. Without
+       mismatch, at tt, slow, slow_cold, fast and both crossings, the margin
+       is at least 3.60 uA and the branch current at least 4.45 uA. Sign-off run ``mode_step``: the mode
        step settles in 30.7 to 52.8 ns (fall 163.5 to 224.9 ns), and at the
        ten crossings on the schematic in 40.4 to 64.7 ns (fall 150.8 to
        224.0 ns). The FAST-only disturbance grew to 67 to 90 mV (failure note
