@@ -257,8 +257,9 @@ only 1.3 uA over the tail in low-power mode. The VBN boost's reference is
 now one master unit into a 4 um diode, the VBP boost is ten units drawn as
 separate instances whose switch closes one gate delay after the VBN switch,
 switched units add current into the VBN and VBNC diodes in low-power mode,
-and the second VBPC diode is 2 um. Review bench ``mode_step_currents`` with
-16 samples at fs, 1.62 V, 85 C keeps a margin of at least 2.42 uA.
+and the second VBPC diode is 2 um. In the review run, ``mode_step_currents``
+with 16 samples keeps a margin of at least 2.45 uA at fs, 1.62 V, 85 C and
+1.89 uA at ss, 1.62 V, -20 C.
 
 1.24 FAST-only disturbance (open against its aim)
 -------------------------------------------------
