@@ -559,8 +559,9 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
        bench takes 7.3 s of ngspice time against 53 s at tt, and
        ``linearity_mc`` took 9.5 CPU minutes in the sign-off run against 66.
    * - R38
-     - Met for 30 minutes, open against 20. The clean-clone CI run of commit
-       2ab1378 took 28 min 54 s on 8 cores with 170 CPU minutes in the
+     - Open. Two clean-clone CI runs on an idle machine took 28 min 54 s
+       (commit 2ab1378) and 32 min 22 s (commit 73b0f04) on 8 cores, against
+       30 minutes and an aim of 20. The first had 170 CPU minutes in the
        benches: ``top`` 45, ``power_down`` 27, ``mode_step`` 18,
        ``settle_low_power`` 16, ``references`` 12, ``linearity_mc`` 10,
        ``settle_fast`` 9, ``carry`` 7, ``standby`` 7, ``power`` 6,
