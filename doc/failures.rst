@@ -198,7 +198,10 @@ pfet that pulls G to VDD, drawn in a column of their own at the core's right
 edge. OUT then loads the line with the divider alone, within 0.06 uA at the
 locked corners (bench ``pd_out``, extracted core). Without the V1 pull the
 same bench gives 72.5 to 101.6 uA over the divider's own current (fault
-``ota_v1_floating_in_pd`` in the clean-clone CI run of commit 20c923c).
+``ota_v1_floating_in_pd`` in the clean-clone CI run of commit 20c923c). The
+review bench ``pd_levels`` then found BG, the diode node of the VBN boost,
+floating at 1.297 V at slow_cold after 20 us of PD, because GM at VSS takes
+its current away. XPBG now pulls it to VDD in power-down.
 
 1.20 Start-up branch oscillated without IBIAS
 ---------------------------------------------
