@@ -20,9 +20,11 @@ PMOS-input folded cascode with a low-voltage cascode mirror, its second stage
 a class-A common-source stage, and it is compensated by hybrid cascode
 compensation: two equal MIM capacitors run to OUT, Ca from the signal-side
 folding node and Cs from the mirror-side cascode node. The FAST input selects
-the fast mode for per-row updates or the low-power mode, in which every bias
-current is a quarter of its fast-mode value, for slow calibration levels. The
-PD input powers the whole DAC down and keeps the stored code and mode.
+the fast mode for per-row updates or the low-power mode for slow calibration
+levels. The mode switches only the master mirror of the bias block, to a
+quarter of its fast-mode current, and every bias current follows it through
+its mirrors. The PD input powers the whole DAC down and keeps the stored code
+and mode.
 
 The output is
 
@@ -244,9 +246,21 @@ After power-up the bias block starts through its own start-up branch, and
 OUT settles at code 0 (0.4 V) in the low-power mode. The branch kicks the
 bias nodes only while the master mirror carries current, so a DAC whose IBIAS
 arrives after VDD waits quietly and starts once it flows. Until then OUT is
-held at VSS, and VDD draws under 0.3 uA. A mode change moves
-every bias current by a factor of four, so a code loaded together with a mode
-change settles more slowly than a step within one mode. The step into the
+held at VSS, and VDD draws under 0.3 uA.
+
+In the low-power mode the master mirror carries a quarter of its fast-mode
+current. The tail, the folding sinks, the folded branches and the output
+stage copy it through mirrors alone, and their output conductance sets how
+closely each follows. At tt they carry 3.71, 3.77, 3.81 and 3.75 times less
+than in fast mode (bench ``mode_ratio`` at code 128, row
+mode_current_ratio_spread). The same bench gives the sinks 31% more current
+than the tail in fast mode and 29% more in low-power mode, so a fully
+steered input pair never starves a folding branch. A second VBPC diode switched in
+for the low-power mode sets that level alone and carries no copied current.
+
+A mode change moves every bias current by a factor of about four, so a code
+loaded together with a mode change settles more slowly than a step within
+one mode. The step into the
 low-power mode is the slower of the two, because it settles at low-power
 currents. At the rising mode edge a one-shot in wl_bias boosts the master
 current into the bias diodes for 7 to 13 ns, so that a code loaded together
@@ -318,7 +332,7 @@ model-records``.
 11 Layout of the buffer core
 ============================
 
-wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 79.1 x 71.5 um. The
+wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 79.1 x 73.25 um. The
 input pair is laid out A B B A by groups of four 12 um fingers with a dummy at
 each end. The NMOS folding sinks M6A and M6B are interdigitated A B B A
 twice, the mirror M7A and M7B B A A B, and Ca and Cs are equal 18.4 um

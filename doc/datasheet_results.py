@@ -56,6 +56,7 @@ ROWS = [
     ("ibias_absent_ripple",    "OUT peak to peak without IBIAS",            "<= 3.125", "mV", "extracted"),
     ("ibias_arrival_settling_power_up", "IBIAS late after power-up to 1.6 mV", "<= 1000", "ns", "extracted"),
     ("ibias_arrival_settling_power_down", "IBIAS back after power-down to 1.6 mV", "<= 1000", "ns", "extracted"),
+    ("mode_current_ratio_spread", "Spread of the branch currents' mode ratios", "<= 1.05", "", "extracted"),
 ]
 
 # bench, printed figure, shown name, unit, where it comes from
