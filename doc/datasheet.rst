@@ -246,7 +246,8 @@ After power-up the bias block starts through its own start-up branch, and
 OUT settles at code 0 (0.4 V) in the low-power mode. The branch kicks the
 bias nodes only while the master mirror carries current, so a DAC whose IBIAS
 arrives after VDD waits quietly and starts once it flows. Until then OUT is
-held at VSS, and VDD draws under 0.3 uA.
+held at VSS, and VDD draws under 0.3 uA at the signed-off corners and more
+on fast silicon at 85 C.
 
 In the low-power mode the master mirror carries a quarter of its fast-mode
 current. The tail, the folding sinks, the folded branches and the output
@@ -270,16 +271,18 @@ its own diode level. Sections 5 and 6 give both cases at each corner.
 While PD is high every bias current stops. The master mirror's gates go to
 VSS, VBP and VBPC to VDD, VBN and VBNC to VSS, and the start-up branch is
 cut. In wl_ota the gate of the output driver M4 is pulled to VSS and the
-mirror's diode node to VDD, so both output devices are off and OUT falls to
-VSS through the divider. Another source can then drive the column line, and
+mirror's diode node to VDD, so both output devices are off and OUT falls
+toward VSS through the divider, and at 85 C the leakage of the output stage
+can hold it above VSS. Another source can then drive the column line, and
 OUT loads it with the divider's 80 kohm and leakage only (row
 pd_out_current). The IBIAS diode keeps sinking the bench current, which is
 not VDD power, unless the source is turned off. When PD falls the bias block
 restarts through its start-up branch and OUT settles at the stored code in
 the stored mode, or, if IBIAS is still off, OUT is held at VSS until it
 returns. Section 7 gives the standby currents and the wake-up times. The
-leakage is highest on fast silicon at 1.98 V and 85 C, which no signed-off
-corner reaches, where the same run gives 1.43 uA with CLK stopped.
+leakage rises steeply at 85 C, which no signed-off corner reaches. The same
+run gives 1.43 uA at ff, 1.98 V, 85 C with CLK stopped, and fs silicon at
+1.62 V, 85 C draws more.
 
 Each leg of the ladder breaks before it makes, so no current flows from VREFH
 to VREFL through a leg during a code change. On a full-scale step each
