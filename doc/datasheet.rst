@@ -21,10 +21,11 @@ a class-A common-source stage, and it is compensated by hybrid cascode
 compensation: two equal MIM capacitors run to OUT, Ca from the signal-side
 folding node and Cs from the mirror-side cascode node. The FAST input selects
 the fast mode for per-row updates or the low-power mode for slow calibration
-levels. The mode switches only the master mirror of the bias block, to a
-quarter of its fast-mode current, and every bias current follows it through
-its mirrors. The PD input powers the whole DAC down and keeps the stored code
-and mode.
+levels. The mode switches the master mirror of the bias block to a quarter
+of its fast-mode current, and in the low-power mode two small feeds add current
+into the diodes of the folding sinks and of their cascode level, so the
+branches do not all follow one ratio (section 4). The PD input powers the
+whole DAC down and keeps the stored code and mode.
 
 The output is
 
@@ -250,23 +251,25 @@ held at VSS, and VDD draws under 0.3 uA at the signed-off corners and more
 on fast silicon at 85 C.
 
 In the low-power mode the master mirror carries a quarter of its fast-mode
-current. The tail, the folding sinks, the folded branches and the output
-stage copy it through mirrors alone, and their output conductance sets how
-closely each follows. At tt they carry 3.71, 3.77, 3.81 and 3.75 times less
-than in fast mode (bench ``mode_ratio`` at code 128, row
-mode_current_ratio_spread). The same bench gives the sinks 31% more current
-than the tail in fast mode and 29% more in low-power mode, so a fully
-steered input pair never starves a folding branch. A second VBPC diode switched in
-for the low-power mode sets that level alone and carries no copied current.
+current, which the tail and the output stage copy through mirrors alone. Two
+small units switched in for the low-power mode add current into the VBN and
+VBNC diodes, so that the folding sinks keep their margin over the tail when a
+fully steered input pair sends the whole tail into one folding node. At tt the
+tail, the sinks, the folded branches and the output stage carry 3.71, 3.34,
+3.10 and 3.75 times less than in fast mode, and the sinks carry 15% more than
+the tail in fast mode and 28% more in low-power mode (bench ``mode_ratio`` at
+code 128). The project's own row of at most 1.05 for the largest of these
+ratios over the smallest is missed at 1.21 and stays open. A second VBPC
+diode switched in for the low-power mode sets that level alone.
 
-A mode change moves every bias current by a factor of about four, so a code
-loaded together with a mode change settles more slowly than a step within
-one mode. The step into the
-low-power mode is the slower of the two, because it settles at low-power
-currents. At the rising mode edge a one-shot in wl_bias boosts the master
-current into the bias diodes for 7 to 13 ns, so that a code loaded together
-with FAST 0 to 1 settles within the fast-mode limit. Each bias node ends on
-its own diode level. Sections 5 and 6 give both cases at each corner.
+A mode change moves every bias current by a factor of three to four, so a code
+loaded together with a mode change settles more slowly than a step within one
+mode. The step into the low-power mode is the slower of the two, because it
+settles at low-power currents. At the rising mode edge a one-shot in wl_bias
+boosts the master current into the bias diodes for 7 to 13 ns, so that a code
+loaded together with FAST 0 to 1 settles within the fast-mode limit. Each bias
+node ends on its own diode level. Sections 5 and 6 give both cases at each
+corner.
 
 While PD is high every bias current stops. The master mirror's gates go to
 VSS, VBP and VBPC to VDD, VBN and VBNC to VSS, and the start-up branch is
@@ -335,7 +338,7 @@ model-records``.
 11 Layout of the buffer core
 ============================
 
-wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 79.1 x 73.25 um. The
+wl_ota is drawn by ``layout/wl_ota.py`` (klayout.db) in 79.1 x 71.5 um. The
 input pair is laid out A B B A by groups of four 12 um fingers with a dummy at
 each end. The NMOS folding sinks M6A and M6B are interdigitated A B B A
 twice, the mirror M7A and M7B B A A B, and Ca and Cs are equal 18.4 um

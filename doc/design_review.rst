@@ -325,11 +325,12 @@ The findings, their severity and their fixes are listed in the table below.
      - R37 first, then the project's own rows longest bench first.
      - CI's time from a clean clone and each bench's CPU minutes.
    * - R39
-     - The speed bit gave the sinks and folded branches ratios of their own,
-       3.34 and 3.10 against 3.71 for the tail.
+     - The speed bit gave sinks and folded branches their own ratios, 3.34
+       and 3.10 against the tail's 3.71.
      - low
-     - Low-power feeds replaced by sizing (failure note 1.26).
-     - Row ``mode_current_ratio_spread``, 1.028 at tt.
+     - Open: sizing met the row, 1.028, but the model then missed fast
+       settling at fast (failure note 1.26).
+     - Row ``mode_current_ratio_spread``, pending at 1.209.
 
 3 Status
 ========

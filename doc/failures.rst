@@ -257,11 +257,13 @@ switches closed on one edge, and DBP, held at VSS between pulses, dropped
 VBP so that the tail passed M6 within 0.5 ns. At fs, 1.62 V, -20 C twelve
 VBP units ran the tail 21% past its fast level. Under all of this M6 kept
 only 1.3 uA over the tail in low-power mode. The VBN boost's reference is
-now one master unit into a 4 um diode, and the VBP boost is ten units drawn
-as separate instances whose switch closes one gate delay after the VBN
-switch. The low-power margin was first held by units that added current
-into the VBN and VBNC diodes in low-power mode only. Those broke the speed
-bit's single ratio and were replaced by sizing (note 1.26).
+now one master unit into a 4 um diode, the VBP boost is ten units drawn as
+separate instances whose switch closes one gate delay after the VBN switch,
+switched units add current into the VBN and VBNC diodes in low-power mode,
+and the second VBPC diode is 2 um. In the review run, ``mode_step_currents``
+with 16 samples keeps a margin of at least 2.45 uA at fs, 1.62 V, 85 C and
+1.89 uA at ss, 1.62 V, -20 C. The low-power feeds give the sinks a mode ratio
+of their own (note 1.26).
 
 1.24 FAST-only disturbance (open against its aim)
 -------------------------------------------------
@@ -297,43 +299,47 @@ VBPC levels of wl_bias moved the shift by only 0.1 to 0.2 mV. M3 at 0.5 or
 aim, and its headroom and stability were not checked, so wl_ota was left as
 it is.
 
-1.26 Speed bit gave the sinks a ratio of their own
--------------------------------------------------
+1.26 Speed bit gave the sinks a ratio of their own (open)
+---------------------------------------------------------
 
-The units that fed the VBN and VBNC diodes in low-power mode only (note 1.23)
-made the speed bit do more than switch the master mirror. In the bench
-``mode_ratio`` (code 128, extracted core, tt) the tail and the output stage
-ran 3.71 and 3.75 times lower in low-power mode, but the sinks 3.34 and the
-folded branches 3.10, a spread of 1.209 against the row's 1.05. With the
-feeds removed every copy ran 3.71 to 3.82 times lower, which is the mirrors'
-output conductance. M6 then kept only 1.3 uA over the tail in low-power mode
-at fs, 1.62 V, 85 C, 16 mismatch samples of that static margin went down to
--0.41 uA (scratch operating-point bench, schematic), and M3B kept 37.5 mV
-there, because the second VBPC diode had been sized for the raised
-low-power folding current.
+The units that feed the VBN and VBNC diodes in low-power mode only (note 1.23)
+make the speed bit do more than switch the master mirror. In the bench
+``mode_ratio`` (code 128, extracted core, tt) the tail and the output stage run
+3.71 and 3.75 times lower in low-power mode, but the sinks 3.34 and the folded
+branches 3.10, a spread of 1.209 against the project's row of 1.05. With the
+feeds removed every copy ran 3.71 to 3.82 times lower, but M6 then kept only
+1.3 uA over the tail in low-power mode at fs, 1.62 V, 85 C, 16 mismatch
+samples of that static margin went down to -0.41 uA (scratch operating-point
+bench, schematic), and M3B kept 37.5 mV there.
 
-Three sizings were tried first. A VBN diode of 10.5 um, which raises the
-sinks by 14% in both modes, left M7B 32.8 mV in fast mode at fs, 1.62 V,
-85 C and M6 41.7 mV in low-power mode at sf, 1.62 V, -20 C (``headroom_op``,
-schematic). A tail of 15 um units kept M6 only 49.8 mV there, and with
-wider sinks it slowed fast settling at slow_cold from 49.0 to 51.9 ns
-(schematic). Two PMOS units
-into two diode units matched better and held the headroom, but VBN then
-followed the overshoot of VBP after the mode boost, and the mode step took
-57.1 ns at fast and 58.2 ns at tt, against 30.7 and 43.0 ns (extracted core).
+Four sizings without the feeds were tried, and none is kept:
 
-The sinks are now 14/2 units against a single 12.3 um VBN diode, M2 is 19.5
-um, whose lower Vgs lifts the folding nodes for M6, the VBPC diodes are 5 and
-3.5 um, XMNP is two M6 units, and the VBPC boost's source follows the diode's
-current density. The spread is 1.028, and every device keeps at least 51.2 mV
-at the fourteen corners of the crossings (``headroom_op``, schematic), the
-input pair's B half included. The 16-sample static margin in low-power mode
-is at least 2.17 and 1.78 uA at fs, 1.62 V, 85 C and ss, 1.62 V, -20 C,
-against 2.09 and 1.49 uA with the feeds, and in fast mode at least 12.4 and
-10.8 uA against 1.71 and 0.83 uA. Through the mode changes,
-``mode_step_currents`` with 16 samples keeps a margin of 3.07 to 5.98 uA at
-fs, 1.62 V, 85 C and 2.81 to 6.14 uA at ss, 1.62 V, -20 C (review run,
-schematic).
+- A VBN diode of 10.5 um, which raises the sinks by 14% in both modes, left
+  M7B 32.8 mV in fast mode at fs, 1.62 V, 85 C and M6 41.7 mV in low-power
+  mode at sf, 1.62 V, -20 C (``headroom_op``, schematic).
+- A tail of 15 um units kept M6 only 49.8 mV there, and with wider sinks it
+  slowed fast settling at slow_cold from 49.0 to 51.9 ns (schematic).
+- Two PMOS units into two VBN diode units held the headroom, but VBN then
+  followed the overshoot of VBP after the mode boost, and the mode step took
+  57.1 ns at fast and 58.2 ns at tt against 30.7 and 43.0 ns (extracted core).
+- M6 as 14/2 units against one 12.3 um VBN diode, M2 19.5 um, XMPP 5 um,
+  XMPL 3.5 um, XMNP 28 um and XMBD 31 um met the row at 1.028 and held every
+  device 51.2 mV over Vdsat at the fourteen crossings (schematic). The
+  folded branches then ran 24% more current in fast mode, and the clean-clone
+  CI run of commit ef33ce2 failed on ``model_agreement``: the model missed the
+  extracted fast settling time at fast by 18.4% against the specification's
+  15% (``signoff sim`` of the model at fast on that tree: 25.3 against 31.1 ns
+  for the fall, 29.7 against 34.7 ns for the rise).
+
+In that fourth attempt the model's step had no overshoot beyond the 1.6 mV
+band at fast, while the transistors overshot by 2.6 and 3.5 mV. Scratch runs
+of the same extracted step, not kept, located most of the rise's overshoot in
+the input pair's charge kicking IN through the ladder's 17.4 kohm: with IN
+driven by an ideal copy of the unloaded ladder's step the rise settled in
+27.3 ns. The model has neither that kick nor the fall's faster slew, and its
+agreement at fast before rested on a 2.3 mV model overshoot that just crossed
+the band. The row stays unmet in ``signoff/pending`` with the feeds in place,
+and a repair by sizing waits for a model that follows the input pair's kick.
 
 2 Ladder
 ========

@@ -253,9 +253,9 @@ LEFT     = 3.5       # first diff edge; VDD and VBP trunks run left of it
 OUTPUT_Y = 1.5       # lower M5 row
 CAP_Y    = 21.3      # Ca and Cs
 FOLD_Y   = 43.8      # M6, M2, M4
-INPUT_Y  = 58.75     # M10, M1, M3, M7
+INPUT_Y  = 57.0      # M10, M1, M3, M7
 VSS_Y    = 42.4
-VDD_Y    = (10.75, 72.75)
+VDD_Y    = (10.75, 71.0)
 PD_X     = 73.5      # power-down column, right of M4 and M7
 PD_TRUNK = 78.5
 
@@ -299,9 +299,9 @@ def build():
 
     tap(LEFT - 0.5, PD_TRUNK, VSS_Y, "p")
     m6_nets = ["VSS", "XA", "VSS", "XB", "VSS", "XB", "VSS", "XA"] * 2 + ["VSS"]
-    m6 = mos(LEFT, FOLD_Y, 12.25, 2.0, m6_nets, "n", top="VBN")
-    m2a = mos(47.5, FOLD_Y, 9.75, 0.3, ["XA", "V1", "XA"], "n", top="VBNC")
-    m2b = mos(51.0, FOLD_Y, 9.75, 0.3, ["XB", "G", "XB"], "n", top="VBNC")
+    m6 = mos(LEFT, FOLD_Y, 10.5, 2.0, m6_nets, "n", top="VBN")
+    m2a = mos(47.5, FOLD_Y, 8.0, 0.3, ["XA", "V1", "XA"], "n", top="VBNC")
+    m2b = mos(51.0, FOLD_Y, 8.0, 0.3, ["XB", "G", "XB"], "n", top="VBNC")
     m4 = mos(55.5, FOLD_Y, 8.0, 0.5, ["VSS", "OUT"] * 3 + ["VSS"], "n", top="V1")
     extend([m6, m4], "VSS", VSS_Y)
     strap_to(m2a, "t", m2b.straps["t"][1])

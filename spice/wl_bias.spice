@@ -101,9 +101,8 @@ XMBC  DBC  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 XSBC  VBNC PB   DBC  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 25 uA at the VBN diode's current density
-XMBD  DBD  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=31 l=2
-+ ad=8.99 as=8.99 pd=62.58 ps=62.58
+XMBD  DBD  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=30 l=2
++ ad=8.7 as=8.7 pd=60.58 ps=60.58
 XSBD  VBPC PB   DBD  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -121,12 +120,17 @@ XMPD  VBP  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 
 XMPN  VBN  VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* Diode 12% narrower than the 14/2 units of M6, so the sinks carry about 30%
-* more than the tail in both modes, some 4 uA in low-power mode, which keeps
-* them over the tail under mismatch
-XMNN  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12.3 l=2
-+ ad=3.567 as=3.567 pd=25.18 ps=25.18
+* NMOS unit: 10 uA fast, same device as M6
+XMNN  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Low-power mode only: more current into the VBN diode keeps M6 about 3 uA
+* over the tail. With 1.3 uA at fs, 1.62 V, 85 C, mismatch took the margin
+* below zero. This feed and XMLC give the sinks and the folded branches a mode
+* ratio of their own, 3.3 and 3.1 against 3.7 for the tail (failure note 1.26).
+XSLN  SLN  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN  VBN  VBP  SLN  VDD  sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 *------------------------------------------------------------------------------
 * NMOS cascode level, VBNC
@@ -135,35 +139,41 @@ XMNN  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12.3 l=2
 XMPC  VBNC VBP  VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Weak diode: about twice the overdrive of M2, which puts the folding nodes
-* near 0.27 V in fast mode and 0.15 V in low-power mode at tt
+* near 0.3 V in fast mode and 0.2 V in low-power mode
 XMNC  VBNC VBNC VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Low-power mode only: VBNC lifted so that the stronger sinks keep their
+* headroom at sf, 1.62 V, -20 C
+XSLC  SLC  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLC  VBNC VBP  SLC  VDD  sky130_fd_pr__pfet_01v8_lvt w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *------------------------------------------------------------------------------
 * PMOS cascode level, VBPC
 *------------------------------------------------------------------------------
 
 * The Vsd of M7B and M3B add up to the Vsg of M7, so VBPC only shares that
-* sum between them. Weak lvt diode: 5 um at 20 uA balances the two margins
+* sum between them. Weak lvt diode: 5.6 um at 20 uA balances the two margins
 * on fs silicon at 85 C, the tightest crossing.
-XMPP  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5 l=1
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMPP  VBPC VBPC VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
 
 * Second diode, low-power mode only. At a quarter of the current one diode
 * cut the Vsd of M7 by only 60% of the fall in its Vdsat, which put M3B into
-* triode on fs silicon at 85 C. 3.5 um more centres VBPC there. The switch
-* sits at VDD because VBPC is only about 0.9 V in low-power mode at
-* slow_cold, under the pfet_01v8 threshold. The diode sets a level and feeds
-* no copy, so every bias current keeps the master mirror's ratio.
+* triode on fs silicon at 85 C. 2 um more centres VBPC there, with the raised
+* low-power folding current (3.45 um left M7B 46 mV). The switch sits at VDD
+* because VBPC is only about 0.9 V in low-power mode at slow_cold, under the
+* pfet_01v8 threshold.
 XSPL  SPL  FASTQ VDD  VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPL  VBPC VBPC SPL  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1
-+ ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMPL  VBPC VBPC SPL  VDD  sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Twice an M6 unit, 23 uA fast: M3's gates kick VBPC while OUT slews, and at
-* one unit VBPC recovered in about 20 ns, a 2 mV tail on the extracted core
-XMNP  VBPC VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=28 l=2
-+ ad=8.12 as=8.12 pd=56.58 ps=56.58
+* Twice a unit, 20 uA fast: M3's gates kick VBPC while OUT slews, and at one
+* unit VBPC recovered in about 20 ns, a 2 mV tail on the extracted core
+XMNP  VBPC VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=24 l=2
++ ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 *------------------------------------------------------------------------------
 * Cascode level decoupling
@@ -242,6 +252,8 @@ CWVBNC VBNC  VSS  4f
 CWGF   GF    VSS  2f
 CWFQB  FASTB VSS  2f
 CWSPL  SPL   VSS  2f
+CWSLN  SLN   VSS  1f
+CWSLC  SLC   VSS  1f
 CWKICK KICK  VSS  2f
 CWSUG  SUG   VSS  1f
 CWGM   GM    VSS  3f

@@ -29,21 +29,18 @@ XM1A2 XA   INP  S    VDD  sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35
 * Folding sinks and NMOS cascodes
 *------------------------------------------------------------------------------
 
-* M6: 7 bias units, 81 uA fast, about 30% above the tail in both modes
-* so a fully steered pair never starves a branch; 2 um long to cut its flicker
-* noise, the largest at OUT, and 14 um wide for a low Vdsat at the folding
-* nodes' low-power level
-XM6A  XA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=14 l=2 m=7
-+ ad=4.06 as=4.06 pd=28.58 ps=28.58
-XM6B  XB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=14 l=2 m=7
-+ ad=4.06 as=4.06 pd=28.58 ps=28.58
+* M6: 7 bias units, 71 uA, above the tail so a fully steered pair leaves each
+* branch about 9 uA; 2 um long to cut its flicker noise, the largest at OUT
+XM6A  XA   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2 m=7
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM6B  XB   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=12 l=2 m=7
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* M2: 50 uA a branch; short, so gm2 keeps the Ca node low-impedance. 19.5 um
-* lifts the folding nodes by its lower Vgs, which M6 needs at sf, 1.62 V, -20 C
-XM2A  V1   VBNC XA   VSS  sky130_fd_pr__nfet_01v8 w=19.5 l=0.3
-+ ad=5.655 as=5.655 pd=39.58 ps=39.58
-XM2B  G    VBNC XB   VSS  sky130_fd_pr__nfet_01v8 w=19.5 l=0.3
-+ ad=5.655 as=5.655 pd=39.58 ps=39.58
+* M2: 40 uA a branch; short, so gm2 near 0.74 mS keeps the Ca node low-impedance
+XM2A  V1   VBNC XA   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B  G    VBNC XB   VSS  sky130_fd_pr__nfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 *------------------------------------------------------------------------------
 * Low-voltage cascode mirror
