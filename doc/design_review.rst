@@ -568,7 +568,9 @@ netlists at the four locked corners and ten crossings (``doc/crossings.rst``).
    * - R38
      - Open. Two clean-clone CI runs on an idle machine took 28 min 54 s
        (commit 2ab1378) and 32 min 22 s (commit 73b0f04) on 8 cores, against
-       30 minutes and an aim of 20. The first had 170 CPU minutes in the
+       30 minutes and an aim of 20. A third, of commit 53fcfcf, with one bench
+       more and no other job of this session running, took 56 min 21 s, its
+       rows 47 minutes. The first had 170 CPU minutes in the
        benches: ``top`` 45, ``power_down`` 27, ``mode_step`` 18,
        ``settle_low_power`` 16, ``references`` 12, ``linearity_mc`` 10,
        ``settle_fast`` 9, ``carry`` 7, ``standby`` 7, ``power`` 6,

@@ -49,8 +49,11 @@ The top cell wl_dac has the ports below.
 The datasheet, `doc/datasheet.rst`, gives every figure at each corner with
 its source, the ports, the register's function and timing, the model and the
 main curves. The tables below give the worst figure of each row over its
-corners, from one run: the CI run (`.ci/run`, whose `signoff run` ended
-SIGNOFF PASS on both configurations) of commit 20c923c in a clean clone. The
+corners, from one run: the CI run (`.ci/run`) of commit 53fcfcf in a clean
+clone. Its `signoff run` ended SIGNOFF PASS on `signoff/wl_ota.toml` and
+SIGNOFF OPEN on `signoff/wicker_ladder.toml`, where every locked row was met
+and the one open item is the project's own row on the speed bit's ratio,
+listed in `signoff/pending`. Only SIGNOFF PASS is signed off. The
 buffer core wl_ota is simulated as extracted from its drawn layout (Magic,
 capacitance only). The register, ladder, bias block and divider are simulated
 from their SPICE netlists (transistors, kit passives, junction areas and
@@ -101,6 +104,7 @@ The rows of the project's own, beyond the specification, are listed below.
 | IBIAS back 1 us after PD falls, OUT to 1.6 mV | at most 1 us | 182 ns | slow | met, extracted core |
 | Model against extracted low-power settling | at most 15% | 12.1% | tt | met, model against extracted core |
 | Model yield, 10,000 samples | at least 0.953 | 0.9999 | slow_cold | met, model |
+| Largest over smallest fast to low-power current ratio of tail, sinks, folded branches and output stage, code 128 | at most 1.05 | 1.209 | tt | missed, open in `signoff/pending` |
 
 The same run reports, with no limit: VDD current in power-down of 1.43 uA at
 ff, 1.98 V, 85 C and 0.73 uA at tt with CLK running at 100 MHz (aim 3 uA), a
