@@ -258,9 +258,8 @@ fully steered input pair sends the whole tail into one folding node. At tt the
 tail, the sinks, the folded branches and the output stage carry 3.71, 3.34,
 3.10 and 3.75 times less than in fast mode, and the sinks carry 15% more than
 the tail in fast mode and 28% more in low-power mode (bench ``mode_ratio`` at
-code 128, the clean-clone CI run of commit 53fcfcf). The project's own row of at most 1.05 for the largest of these
-ratios over the smallest is missed at 1.21 and stays open. A second VBPC
-diode switched in for the low-power mode sets that level alone.
+code 128, extracted core, the clean-clone CI run of commit 53fcfcf). A second
+VBPC diode switched in for the low-power mode sets that level alone.
 
 A mode change moves every bias current by a factor of three to four, so a code
 loaded together with a mode change settles more slowly than a step within one
@@ -399,13 +398,11 @@ The divider's own design rule, a feedback factor within 2% of 0.5 up to
 ``signoff/pending`` with its figures and its three recorded attempts. The
 crossings of the corners are given in ``doc/crossings.rst``.
 
-The project's own row on the speed bit, that the tail, the sinks, the folded
-branches and the output stage change by one ratio between the modes (largest
-over smallest at most 1.05 at tt), misses at 1.21 (section 4). Four sizings
-without the low-power feeds were recorded (failure note 1.26). The best, at
-1.028, was left out because the model then missed the extracted fast settling
-time at fast by 18.4% against the specification's 15%, so the row stays open
-in ``signoff/pending`` and the sign-off of the DAC ends SIGNOFF OPEN on it.
+The project's own row that the tail, the sinks, the folded branches and the
+output stage change by one ratio between the modes (largest over smallest at
+most 1.05 at tt) misses at 1.21 (section 4, extracted core, the clean-clone
+CI run of commit 53fcfcf). It stays open in ``signoff/pending`` (failure note
+1.26), so the sign-off of the DAC ends SIGNOFF OPEN on it.
 
 Two figures of the mode change miss their aims, which are not limits. OUT
 moves by 0.36 to 0.55 LSB between the modes at a held code, against an aim

@@ -323,13 +323,14 @@ Four sizings without the feeds were tried, and none is kept:
   followed the overshoot of VBP after the mode boost, and the mode step took
   57.1 ns at fast and 58.2 ns at tt against 30.7 and 43.0 ns (extracted core).
 - M6 as 14/2 units against one 12.3 um VBN diode, M2 19.5 um, XMPP 5 um,
-  XMPL 3.5 um, XMNP 28 um and XMBD 31 um met the row at 1.028 and held every
-  device 51.2 mV over Vdsat at the fourteen crossings (schematic). The
-  folded branches then ran 24% more current in fast mode, and the clean-clone
-  CI run of commit ef33ce2 failed on ``model_agreement``: the model missed the
-  extracted fast settling time at fast by 18.4% against the specification's
-  15% (``signoff sim`` of the model at fast on that tree: 25.3 against 31.1 ns
-  for the fall, 29.7 against 34.7 ns for the rise).
+  XMPL 3.5 um, XMNP 28 um and XMBD 31 um met the row at 1.028 (``mode_ratio``,
+  extracted core) and held every device 51.2 mV over Vdsat at the fourteen
+  crossings (``make crossings`` of commit f336280, schematic, not committed).
+  The folded branches then ran 24% more current in fast mode, and the
+  clean-clone CI run of commit ef33ce2 failed on ``model_agreement``: the
+  model missed the extracted fast settling time at fast by 18.4% against the
+  specification's 15% (``signoff sim`` of the model at fast on that tree:
+  25.3 against 31.1 ns for the fall, 29.7 against 34.7 ns for the rise).
 
 In that fourth attempt the model's step had no overshoot beyond the 1.6 mV
 band at fast, while the transistors overshot by 2.6 and 3.5 mV. Scratch runs

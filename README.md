@@ -13,7 +13,8 @@ The mode switches the master mirror to a quarter of its fast current, and in
 the low-power mode two small feeds add current into the diodes that set the
 folding sinks and their cascode level. The tail and the output stage therefore
 run at about 1/3.7 of their fast current in low-power mode, the sinks at 1/3.3
-and the folded branches at 1/3.1 (datasheet, section 4). A brief boost of the
+and the folded branches at 1/3.1 (bench `mode_ratio` at tt, extracted core,
+the CI run of commit 53fcfcf; datasheet, section 4). A brief boost of the
 bias nodes keeps a mode change within the fast-mode settling limit. PD powers
 the whole DAC down and keeps the stored code and mode.
 
@@ -104,7 +105,7 @@ The rows of the project's own, beyond the specification, are listed below.
 | IBIAS back 1 us after PD falls, OUT to 1.6 mV | at most 1 us | 182 ns | slow | met, extracted core |
 | Model against extracted low-power settling | at most 15% | 12.1% | tt | met, model against extracted core |
 | Model yield, 10,000 samples | at least 0.953 | 0.9999 | slow_cold | met, model |
-| Largest over smallest fast to low-power current ratio of tail, sinks, folded branches and output stage, code 128 | at most 1.05 | 1.209 | tt | missed, open in `signoff/pending` |
+| Largest over smallest fast to low-power current ratio of tail, sinks, folded branches and output stage, code 128 | at most 1.05 | 1.209 | tt | missed, extracted core; open in `signoff/pending` |
 
 The same run reports, with no limit: VDD current in power-down of 1.43 uA at
 ff, 1.98 V, 85 C and 0.73 uA at tt with CLK running at 100 MHz (aim 3 uA), a
