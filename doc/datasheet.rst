@@ -248,7 +248,8 @@ OUT settles at code 0 (0.4 V) in the low-power mode. The branch kicks the
 bias nodes only while the master mirror carries current, so a DAC whose IBIAS
 arrives after VDD waits quietly and starts once it flows. Until then OUT is
 held at VSS, and VDD draws under 0.3 uA at the signed-off corners and more
-on fast silicon at 85 C.
+on fast silicon at 85 C. From the reset state, in low-power mode, OUT takes
+longer to settle once IBIAS arrives.
 
 In the low-power mode the master mirror carries a quarter of its fast-mode
 current, which the tail and the output stage copy through mirrors alone. Two

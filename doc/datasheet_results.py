@@ -54,7 +54,7 @@ ROWS = [
     ("power_down_codes_wrong", "Stored states missed after power-down",     "0",       "",    "extracted"),
     ("pd_out_current",         "OUT current in PD less the divider's",      "<= 1",    "uA",  "extracted"),
     ("ibias_absent_ripple",    "OUT peak to peak without IBIAS",            "<= 3.125", "mV", "extracted"),
-    ("ibias_arrival_settling_power_up", "IBIAS late after power-up to 1.6 mV", "<= 1000", "ns", "extracted"),
+    ("ibias_arrival_settling_power_up", "IBIAS late after power-up, code 128 in fast mode, to 1.6 mV", "<= 1000", "ns", "extracted"),
     ("ibias_arrival_settling_power_down", "IBIAS back after power-down to 1.6 mV", "<= 1000", "ns", "extracted"),
     ("mode_current_ratio_spread", "Spread of the branch currents' mode ratios", "<= 1.05", "", "extracted"),
 ]
@@ -291,9 +291,9 @@ def page(run, label):
                        "references bench steps the code 0 to 255 and back through the register "
                        "with each reference through 10 ohm. The OUT bench raises PD after a load of "
                        "code 200 and drives OUT to 0.4 and 1.2 V through 1 kohm beside a divider of "
-                       "its own. The IBIAS bench starts without IBIAS for 2 us, and the carry bench "
-                       "loads 127, 128 and 127 through the register in fast mode. The figures come "
-                       "from the same run.")
+                       "its own. The IBIAS bench loads code 128 in fast mode and then runs without "
+                       "IBIAS for 2 us, and the carry bench loads 127, 128 and 127 through the "
+                       "register in fast mode. The figures come from the same run.")
     body = []
     for bench, key, name, unit in STANDBY:
         cells = [number(single(read_figures(run, bench, corner), key, f"{bench} at {corner}"), unit)

@@ -101,7 +101,7 @@ The rows of the project's own, beyond the specification, are listed below.
 | Stored states missed after a power-down | 0 | 0 | every corner | met, extracted core |
 | OUT current with PD high, driven to 0.4 and 1.2 V, less the divider's | at most 1 uA | 0.063 uA | slow | met, extracted core |
 | OUT peak to peak without IBIAS, last microsecond | at most 3.125 mV | 1.73 mV | slow | met, extracted core |
-| IBIAS 2 us late after power-up, OUT to 1.6 mV | at most 1 us | 179 ns | slow | met, extracted core |
+| IBIAS 2 us late after power-up, code 128 in fast mode, OUT to 1.6 mV | at most 1 us | 179 ns | slow | met, extracted core |
 | IBIAS back 1 us after PD falls, OUT to 1.6 mV | at most 1 us | 182 ns | slow | met, extracted core |
 | Model against extracted low-power settling | at most 15% | 12.1% | tt | met, model against extracted core |
 | Model yield, 10,000 samples | at least 0.953 | 0.9999 | slow_cold | met, model |
